@@ -1,0 +1,68 @@
+* tune: whole channel locking to a reference tone
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mrc.spice
+.include ../cells/core.spice
+.include ../cells/ota.spice
+.include ../cells/shifter.spice
+.include ../cells/limiter.spice
+.include ../cells/pd.spice
+.include ../cells/integrator.spice
+.include ../cells/bias.spice
+.include ../circuit/biquad.spice
+.include ../circuit/zarza_tune.spice
+
+.param vdd=1.8 fref=2000 vref=0.03 vq=0.45 vb=0.25
+.param band={fref < 1316 ? 0 : fref < 1749 ? 1 : fref < 2280 ? 2 : 3}
+.param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
+.param trel=0.2m toff={floor(30m*fref + 0.5)/fref} tstop={toff + 12/fref}
+.param vtone={0.2/5}
+.csparam fref={fref}
+.csparam toff={toff}
+.csparam trel={trel}
+.csparam vdd={vdd}
+.tran 1u {tstop} 0 {1/(200*fref)}
+
+* supply and controls
+vsup vdd 0 pwl(0 0 10u {vdd})
+vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+1u} 0)
+rrst rst_src rst 1k
+vb0 b0_src 0 {bit0*vdd}
+vb1 b1_src 0 {bit1*vdd}
+rb0 b0_src band0 1k
+rb1 b1_src band1 1k
+vvq vq_src vcg {vq}
+vvb vb_src vcg {vb}
+rvq vq_src vcq 10k
+rvb vb_src vcb 10k
+
+* reference tone, 10 kOhm per side
+vrefp rp_src vcm sin(0 {vref/2} {fref})
+vrefn rn_src vcm sin(0 {-vref/2} {fref})
+rrefp rp_src refp 10k
+rrefn rn_src refn 10k
+
+* slave tone, cut at toff by an equal tone in antiphase
+vinp ip_a vcm sin(0 {vtone/2} {fref})
+vinp_off ip_src ip_a sin(0 {-vtone/2} {fref} {toff})
+vinn in_a vcm sin(0 {-vtone/2} {fref})
+vinn_off in_src in_a sin(0 {vtone/2} {fref} {toff})
+rinp ip_src inp 1k
+rinn in_src inn 1k
+
+xdut inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf vdd 0 zarza_tune
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(outp) v(outn) v(vcf) v(vcg) v(xdut.vcfs) i(vsup)
+run
+print fref toff trel vdd
+let dvs = v(xdut.vcfs) - v(vcg)
+let dvm = v(vcf) - v(vcg)
+let vout = v(outp) - v(outn)
+let isup = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata tune.dat dvs dvm vout isup
+.endc
+.end

@@ -1,0 +1,21 @@
+* linear stand-in for the op-amp, only for testing the probe: 60 dB, poles at 1 kHz and 1 MHz, 1 kOhm out
+.subckt ota inp inn outp outn vcm ibias vdd vss
+g1 0 d1 inp inn 1m
+r1 d1 0 1meg
+c1 d1 0 1.5915e-10
+g2 0 d2 d1 0 1m
+r2 d2 0 1k
+c2 d2 0 1.5915e-10
+* common-mode loop: 40 dB, pole at 10 kHz, control net cmfb
+bmid mid 0 v=(v(outp)+v(outn))/2
+gc 0 cmfb vcm mid 1m
+rc cmfb 0 100k
+cc cmfb 0 1.5915e-10
+eop op1 vcm d2 0 0.5
+ecp op0 op1 cmfb 0 1
+eon on1 vcm d2 0 -0.5
+ecn on0 on1 cmfb 0 1
+rop op0 outp 1k
+ron on0 outn 1k
+rib ibias vss 1meg
+.ends ota

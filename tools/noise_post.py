@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Shares of the slave's output noise by device group, from the integrated noise that ngspice printed."""
+import os
+import re
+import sys
+from pathlib import Path
+
+GROUPS = (
+    ("mrc", re.compile(r"^xcore\.xr(?!s[ms])")),
+    ("sum_resistors", re.compile(r"^xcore\.xrs[ms]")),
+    ("switches", re.compile(r"^xcore\.x[sh]")),
+    ("opamps", re.compile(r"^x(slave|master)\.")),
+    ("bias", re.compile(r"^xbias\.")),
+)
+LINE = re.compile(r"^\s*onoise_total(?:[._]([a-z])\.(\S+?))?\s*=\s*(\S+)\s*$")
+PARTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(1overf|thermal)$")
+
+
+def shares(text):
+    total, groups, other = None, {name: 0.0 for name, _ in GROUPS}, 0.0
+    for line in text.split("\n"):
+        match = LINE.match(line)
+        if not match:
+            continue
+        kind, path, value = match.group(1), match.group(2), float(match.group(3))
+        if path is None:
+            total = value
+            continue
+        if PARTS.search(path) or (kind == "r" and not re.search(r"\.r\w+$", path)):
+            continue
+        for name, pattern in GROUPS:
+            if pattern.search(path):
+                groups[name] += value
+                break
+        else:
+            other += value
+    if not total or total <= 0:
+        raise ValueError("no integrated output noise found")
+    counted = sum(groups.values()) + other
+    if abs(counted - total) > 0.02 * total:
+        raise ValueError(f"device contributions add to {counted:.4g} V2, not the total {total:.4g} V2")
+    return {f"{name}_pct": 100 * value / total for name, value in groups.items()} | {"other_pct": 100 * other / total}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in shares((folder / "noise_parts.txt").read_text()).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"noise_post: {error}")
