@@ -59,9 +59,9 @@ alter vdv dc = dv
 ac dec 400 1k 4k
 let h = v(s_s_p) - v(s_s_n)
 meas ac f0_hz when vp(h)=0 cross=1
-meas ac peak_gain max mag(h)
-meas ac flo when mag(h)=peak_gain*0.70711 rise=1
-meas ac fhi when mag(h)=peak_gain*0.70711 fall=1
+meas ac peak_gain max vm(h)
+meas ac flo when vm(h)=peak_gain*0.70711 rise=1
+meas ac fhi when vm(h)=peak_gain*0.70711 fall=1
 let q = f0_hz / (fhi - flo)
 let dv_mv = dv * 1000
 print dv_mv q

@@ -14,7 +14,7 @@
 .param vdd=1.8 fref=2000 vref=0.03 vq=0.45 vb=0.25
 .param band={fref < 1316 ? 0 : fref < 1749 ? 1 : fref < 2280 ? 2 : 3}
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
-.param trel=0.2m toff={floor(30m*fref + 0.5)/fref} tstop={toff + 12/fref}
+.param trel=0.2m toff={floor(24m*fref + 0.5)/fref} tstop={toff + 8/fref}
 .param vtone={0.2/5}
 .csparam fref={fref}
 .csparam toff={toff}
@@ -54,10 +54,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(vcf) v(vcg) v(xdut.vcfs) i(vsup)
+save v(outp) v(outn) v(vcf) v(vcg) v(xdut.xchannel.vcfs) i(vsup)
 run
 print fref toff trel vdd
-let dvs = v(xdut.vcfs) - v(vcg)
+let dvs = v(xdut.xchannel.vcfs) - v(vcg)
 let dvm = v(vcf) - v(vcg)
 let vout = v(outp) - v(outn)
 let isup = -i(vsup)

@@ -1,4 +1,9 @@
 .subckt zarza_tune inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf vdd vss
+xchannel inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf ii_p ii_n vdd vss channel
+.ends zarza_tune
+
+* the channel with the integrator's virtual grounds brought out for benches
+.subckt channel inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf ii_p ii_n vdd vss
 * passives of both biquads
 xcore refp refn m_xa_p m_xa_n m_a_p m_a_n m_xb_p m_xb_n m_b_p m_b_n m_xs_p m_xs_n m_s_p m_s_n m_xg_p m_xg_n m_g_p m_g_n
 + inp inn s_xa_p s_xa_n s_a_p s_a_n s_xb_p s_xb_n s_b_p s_b_n s_xs_p s_xs_n outp outn s_xg_p s_xg_n s_g_p s_g_n
@@ -33,4 +38,4 @@ cw_vcf vcf vss 150f
 cw_vcfs vcfs vss 150f
 cw_vcg vcg vss 200f
 cw_ipd ipd vss 50f
-.ends zarza_tune
+.ends channel

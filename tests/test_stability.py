@@ -40,10 +40,19 @@ def test_phase_margin_takes_the_worst_crossing_in_either_order():
     assert stability.phase_margin(frequency, poor)[0] == pytest.approx(analytic_margin(1000, (1e3, 1e5)), abs=0.5)
 
 
-def test_positive_feedback_fails():
+def test_positive_feedback_has_a_negative_margin():
     frequency = np.logspace(1, 9, 161)
-    with pytest.raises(stability.StabilityError):
-        stability.phase_margin(frequency, -two_pole(frequency))
+    assert stability.phase_margin(frequency, -two_pole(frequency))[0] < 0
+
+
+def test_slow_crossings_below_the_op_amp_crossover_are_left_out():
+    frequency = np.logspace(1, 9, 321)
+    dip = 1 - 0.9995 * np.exp(-np.log10(frequency / 1e3) ** 2 / 0.01)
+    gain = two_pole(frequency) * dip
+    assert np.min(np.abs(gain[frequency < 1e4])) < 1
+    margin, crossing = stability.phase_margin(frequency, gain)
+    assert crossing == pytest.approx(786e3, rel=0.05)
+    assert margin == pytest.approx(analytic_margin(1000, (1e3, 1e6)), abs=0.5)
 
 
 @pytest.mark.parametrize("gain", [

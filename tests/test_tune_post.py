@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def write_run(folder, fref=2000.0, q=5.0, f0=2040.0, header="time dvs dvm vout isup", log_extra=""):
     toff, trel = 30e-3, 0.2e-3
-    times = np.arange(0, toff + 12 / fref, 1 / (fref * 200))
+    times = np.arange(0, toff + 8 / fref, 1 / (fref * 200))
     dv = np.where(times < trel, 0.1, 0.2 - 0.1 * np.exp(-(times - trel) / 2e-3))
     sigma = math.pi * f0 / q
     omega_d = math.sqrt((2 * math.pi * f0) ** 2 - sigma ** 2)

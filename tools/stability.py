@@ -71,7 +71,7 @@ def opamp_paths(cells, lines, owner=None, prefix=()):
 
 def injection(tag, place, sides):
     """Control lines of the voltage and the current run of one probe. sides maps a probe side to
-    its sign (+1 or -1); the loop's signals are the signed sums over the sides."""
+    its sign (+1 or -1): opposite signs give the differential loop, equal ones the common mode."""
     node = lambda net: f"v({place}.{net})" if place else f"v({net})"
     device = lambda kind, net: f"{kind}.{place}.{net}" if place else net
     total = lambda form: "0 " + " ".join(f"{'+' if sign > 0 else '-'} {form(side)}" for side, sign in sides.items())
@@ -129,33 +129,30 @@ def loop_gain(deck_text, folder, name, probes):
 
 
 def phase_margin(frequency, gain):
-    """Least phase margin (deg) over the falling unity crossings, and the first crossing (Hz)."""
+    """Phase margin (deg) at the op-amp's own crossover, the highest falling unity crossing, and
+    that crossing (Hz). Inside a biquad the loop around one op-amp also holds the filter's slow
+    loops, which may cross unity far below; those are left to the filter's own benches. The
+    phase at the crossing is taken in (-360, 0], where a single negative-feedback loop has it."""
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     if frequency.size < 3 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
         raise StabilityError("loop gain needs three or more rising frequencies")
     if not np.all(np.isfinite(gain)):
         raise StabilityError("loop gain holds values that are not finite")
     magnitude = np.abs(gain)
-    if gain[0].real <= 0:
-        raise StabilityError("loop gain is not negative feedback at the lowest frequency")
-    if magnitude[0] <= 1:
-        raise StabilityError("loop gain is under one at the lowest frequency")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * round(phase[0] / 360)
-    margins, first = [], None
-    for k in np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1)):
-        share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
-        at_phase = phase[k] + share * (phase[k + 1] - phase[k])
-        margins.append(180 + at_phase)
-        if first is None:
-            first = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
-    if not margins:
+    falling = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+    if falling.size == 0:
         raise StabilityError("loop gain never falls through one in the sweep")
-    return min(margins), first
+    k = falling[-1]
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    phase = np.degrees(np.unwrap(np.angle(gain[k:k + 2])))
+    at_phase = phase[0] + share * (phase[1] - phase[0])
+    at_phase = (at_phase % 360) - 360 if at_phase % 360 else 0.0
+    crossing = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    return 180 + at_phase, crossing
 
 
 def read_top(path):
-    """The bench's own lines, with its includes of circuit levels read in and those of cells dropped."""
+    """The bench's own lines, with its includes read in, except the cells' own files and the models."""
     out = []
     for line in join_lines(Path(path).read_text())[1:]:
         words = line.split()
@@ -163,7 +160,7 @@ def read_top(path):
             continue
         if words[0].lower() == ".include":
             target = (Path(path).parent / words[1].strip("'\"")).resolve()
-            if target.parent.name == "circuit":
+            if target.parent.name != "cells":
                 out += [l for l in join_lines(target.read_text()) if l.strip() and not l.startswith("*")]
             continue
         if words[0].lower() in (".lib", ".end", ".control", ".endc"):
@@ -178,7 +175,6 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--cm-net", default="cmfb", help="the op-amp's common-mode control net")
     args = parser.parse_args()
     if not args.netlist or not args.header:
         raise StabilityError("needs the cells' netlist and the models' header (SIGNOFF_NETLIST, SIGNOFF_HEADER)")
@@ -202,10 +198,11 @@ def main():
     header = Path(args.header).read_text()
     results = []
     for number, path in enumerate(paths):
-        label, cell_text, top = probed_path(cells, kept, path, args.cm_net)
-        deck = "* stability probe " + label + "\n" + header + "\n".join(cell_text) + "\n" + "\n".join(top)
+        label, cell_text, top = probed_path(cells, kept, path)
+        corner = "\n".join(line for line in header.split("\n") if line.lower().startswith(".param"))
+        deck = "\n".join(["* stability probe " + label, header, *cell_text, *top, corner])
         outer = ".".join(label.split(".")[:-1])
-        gains = loop_gain(deck, folder, f"probe{number}", {"dm": (outer, {"p": 1, "n": -1}), "cm": (label, {"c": 1})})
+        gains = loop_gain(deck, folder, f"probe{number}", {"dm": (outer, {"p": 1, "n": -1}), "cm": (outer, {"p": 1, "n": 1})})
         dm = phase_margin(*gains["dm"])
         cm = phase_margin(*gains["cm"])
         results.append((label, dm, cm))
@@ -240,9 +237,10 @@ def split_control_net(body, net, load):
     return out
 
 
-def probed_path(cells, top_lines, owners, cm_net):
+def probed_path(cells, top_lines, owners):
     """Copies of each subcircuit on the path (owner, index) down to the ota, with a probe at its
-    outputs and, inside a copy of the ota, one on its common-mode control net."""
+    outputs. Inside the copy of the ota, gates and controlled-source inputs at its outputs move to
+    two added ports wired to the load side, so the probe breaks its common-mode sense too."""
     suffix = "__probe"
     cells = {name: list(body) for name, body in cells.items()}
     top = list(top_lines)
@@ -259,15 +257,19 @@ def probed_path(cells, top_lines, owners, cm_net):
         if cell == OPAMP:
             outp, outn = words[3], words[4]
             words[3], words[4] = "probe_ap", "probe_an"
+            words[-1:-1] = [outp, outn]
             probe = probe_lines("p", "probe_ap", outp) + probe_lines("n", "probe_an", outn)
             if owner is None:
                 lines += probe
             else:
                 lines[-1:-1] = probe
-            if not any(cm_net in line.split() for line in body):
-                raise StabilityError(f"the op-amp has no net {cm_net} to break its common-mode loop at")
-            body = split_control_net(body, cm_net, "probe_bc") + probe_lines("c", cm_net, "probe_bc")
-        cells[copy] = [re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{copy}", cells[cell][0])] + body + [".ends"]
+            ports = cells[cell][0].split()
+            for port, sense in ((ports[4], "sense_p"), (ports[5], "sense_n")):
+                body = split_control_net(body, port, sense)
+            header = cells[cell][0] + " sense_p sense_n"
+        else:
+            header = cells[cell][0]
+        cells[copy] = [re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{copy}", header)] + body + [".ends"]
         position = max(i for i, w in enumerate(words) if w.lower() == cell)
         words[position] = copy
         lines[index + offset] = " ".join(words)

@@ -39,7 +39,7 @@ def figures(parameters, waves):
     fref, toff, trel, vdd = (parameters[name] for name in ("fref", "toff", "trel", "vdd"))
     t = waves["time"]
     settled_at, final = measure.settling(t, waves["dvs"], trel, toff, 4 / fref)
-    f0, q = measure.ringdown(t, waves["vout"], toff + 1 / fref, toff + 11 / fref, fref)
+    f0, q = measure.ringdown(t, waves["vout"], toff + 1 / fref, toff + 7 / fref, fref)
     error = (f0 - fref) / fref * 100
     tone = measure.harmonics(t, waves["vout"], toff - 10 / fref, 10, fref)
     steady = (toff - 10 / fref, toff)

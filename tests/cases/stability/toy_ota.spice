@@ -6,8 +6,9 @@ c1 d1 0 1.5915e-10
 g2 0 d2 d1 0 1m
 r2 d2 0 1k
 c2 d2 0 1.5915e-10
-* common-mode loop: 40 dB, pole at 10 kHz, control net cmfb
-bmid mid 0 v=(v(outp)+v(outn))/2
+* common-mode loop: 40 dB, pole at 10 kHz, sensed by controlled sources at the outputs
+esensep half 0 outp 0 0.5
+esensen mid half outn 0 0.5
 gc 0 cmfb vcm mid 1m
 rc cmfb 0 100k
 cc cmfb 0 1.5915e-10

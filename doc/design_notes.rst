@@ -1,0 +1,49 @@
+Design notes
+============
+
+Each entry records a design failure met while building the channel, its cause and the fix.
+Figures come from ngspice runs on the schematic at tt unless a corner is named.
+
+MIM capacitors do not multiply
+------------------------------
+
+The kit's ``cap_mim_m3_1`` takes ``mult`` only to scale its mismatch; its capacitance stays that
+of one unit. Arrays are therefore written out unit by unit by ``tools/gen_arrays.py``, which also
+gives every unit its own mismatch draw.
+
+Narrow shifter MRC
+------------------
+
+The shifter's MRC must have a quarter of the unit's conductance. A device of a quarter of the
+width gave 0.224 of it at W = 0.55 um (the unit was then 2.2 um wide), from the narrow-width
+effect. The shifter's width was set from the measured conductance ratio (an effective width
+loss of 0.073 um) so that its time constant tracks R1*C.
+
+Noise with the first capacitor size
+-----------------------------------
+
+With 95 pF a side in the 2 kHz band and ideal op-amps, the slave's output noise from 100 Hz to
+20 kHz was 116 uVrms at 27 C, before any op-amp noise, against a limit of 120 uVrms at 70 C.
+The G stage gave 43 % of it, because its gain g = R_B/R1 was 0.74 and its noise is weighted by
+about 5/g. R_B and R2 were narrowed so that g is near 1.2 at the same VCQ/VCB, and the capacitors
+grew to 131 pF a side (72 units of 30 x 30 um), with the MRC unit widened to 3 um so that vcf - vcg
+stays near 0.19 V at 2 kHz. The MRCs and sum resistors then gave 91 uVrms.
+
+Linearity against headroom and noise
+------------------------------------
+
+With the vcg devices at an overdrive (Vov_lo) of 0.12 V, the slave gave -35 dBc of THD at 200 mV
+peak differential and 1 kHz even with ideal op-amps; the third harmonic dominates. Stage A's
+outputs swing 141 mV a side, so the vcg devices leave triode at the signal peaks. Raising Vov_lo
+to 0.17 V gave -40 dBc and 0.24 V gave -48 dBc. Each step raises F = 1 + 2*Vov_lo/dV, and with it
+the noise, and lifts vcg, which costs tuning range at ss, 1.62 V, where vcf can reach only
+vdd - 0.2 V. Moving the MRC bodies from vss to vcm made it worse (-32 dBc at the same overdrive).
+The first cut sets Vov_lo to 0.15 V and leaves the THD row open.
+
+Ring-down fit conditioning
+--------------------------
+
+A linear-prediction fit on neighbouring samples taken at 50 points a period turned a 4e-5
+interpolation error into a 0.5 % error in f0, since x[n-1] and x[n-2] are then nearly equal. The
+fit now predicts from samples an eighth of a period apart, and takes them on a grid whose step is
+exactly 1/rate; a grid stretched to fit the window had put a further 0.16 % into f0.

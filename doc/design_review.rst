@@ -1,0 +1,97 @@
+Design review findings
+======================
+
+The plan of the channel was reviewed twice before any circuit existed. Each finding below gives
+the failing case, how severe it is, what the design does about it and the run that shows it.
+"None yet" means that no run in the project covers the finding so far. Runs named here are
+benches of ``signoff/zarza_tune.toml`` on the schematic; no layout exists yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A one-stage op-amp loaded by the MRC conductances gives a loop gain of 5 to 30 at f0, and
+       Q falls to between 1.4 and 4.
+     - high
+     - Two-stage op-amp, every capacitor in its own op-amp's feedback.
+     - ``biquad`` bench (Q against the ideal equation at three vcf points, row
+       ``q_opamp_error``); row ``q``.
+   * - R2
+     - Counting only the integrating MRCs gives 50 pF a side, which puts the output noise at 160
+       to 210 uVrms.
+     - high
+     - Every element counted; 131 pF a side in the 2 kHz band for F near 2.3.
+     - ``noise`` bench, with the share of each device group; row ``noise``.
+   * - R3
+     - A one-stage op-amp cannot reach the needed gain within the power limit.
+     - high
+     - Two-stage op-amps near 12 uA each.
+     - Row ``power``; ``biquad`` bench prints the supply current.
+   * - R4
+     - The loop needs a multiplier current of a few nA; a strong-inversion multiplier cannot
+       give it, and the integrator's offset then sets a phase error.
+     - high
+     - Weak-inversion current-steering multiplier whose tail comes from a replica of the tuned
+       conductance; drains at the integrator's virtual grounds.
+     - ``pd`` bench (full-scale current, DC phase error, f0 offset); row ``pd_f0_offset``.
+   * - R5
+     - An 80 mV reference drives the master out of the MRCs' linear range and moves f0 by 3 to 6 %.
+     - medium
+     - Reference of 30 mV peak differential (20 to 40 mV) through 10 kOhm a side.
+     - ``tune`` at 20 and 40 mV by hand at tt (``make reference-level``); none yet at the corners.
+   * - R6
+     - Far from lock, DC offsets can hold the limiters still; without an upper clamp vcf can run
+       to the rail.
+     - high
+     - Identical AC coupling in both limiters, clamps at VCF_LO and VCF_HI.
+     - None yet (the dropout and five-seed runs belong to the corners' and mismatch work).
+   * - R7
+     - The first corners did not reach the ends of K/C.
+     - medium
+     - Corners ff_cold and ss_hot.
+     - Every locked row runs at all five corners; the corners are still failing rows (pending).
+   * - R8
+     - A ripple low-pass inside the loop leaves about 16 deg of margin.
+     - high
+     - Ripple filtered only on the way to the slave; crossover at or under half of w0/(2Q).
+     - ``tune`` prints the overshoot of dV and the ripple at the slave; the ff_cold run at
+       1 kHz belongs to the corners' work.
+   * - R9
+     - The shifter loads only the master, which offsets the slave by 0.4 to 0.7 %.
+     - medium
+     - Shifter capacitors a quarter of the biquad's; a dummy copy of its load on the slave.
+     - Row ``f0_error`` at tt.
+   * - R10
+     - A PSRR bench with vcf frozen hides the supply's path through the tuning loop.
+     - medium
+     - The ``psrr`` bench keeps the integrator live and holds only its DC level.
+     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``.
+   * - R11
+     - Zero crossings of the ring-down give the damped frequency, 0.5 % low at Q = 5.
+     - medium
+     - f0 and Q from the poles of a linear-prediction fit of the ring-down.
+     - Unit test on a synthetic damped sine at 2 kHz and Q = 5 (``tests/test_measure.py``).
+   * - R12
+     - The f0 error items added linearly exceed 3 %.
+     - medium
+     - RSS budget of 1.75 % with the finite-gain line.
+     - None yet (``f0_error_mismatch`` and the datasheet budget belong to the mismatch work).
+   * - R13
+     - Lock measured on vcf passes a loop that is still far from its final f0.
+     - medium
+     - Lock measured on dV at the slave, after the low-pass.
+     - ``tune`` prints dV at the slave at the lock crossing and at the end; row ``lock_time``.
+   * - R14
+     - Extraction and 25 or more whole-circuit transients exceed CI's time.
+     - medium
+     - One whole-circuit run within 4 CPU-minutes.
+     - The CPU time of one ``tune`` run is given in the README.
