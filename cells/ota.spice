@@ -1,0 +1,149 @@
+.subckt ota inp inn outp outn vcm ibias vdd vss
+
+* bias input
+* nmos unit 4/16, four in series per 1 uA. Every stack that sets the current
+* balance uses this width, so the ratios hold over corners
+Xbias1 ibias ibias bias1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias2 bias1 ibias bias2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias3 bias2 ibias bias3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias4 bias3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos bias, 0.5 uA
+Xmirror1 pbias ibias mirror1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror2 mirror1 ibias mirror2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror3 mirror2 ibias mirror3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror4 mirror3 ibias mirror4 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror5 mirror4 ibias mirror5 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror6 mirror5 ibias mirror6 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror7 mirror6 ibias mirror7 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror8 mirror7 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pmos unit 20/8 per 0.5 uA, long so the tail tracks the sinks
+Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* nmos cascode gate, 0.25 uA
+Xncsource1 ncsource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xncsource2 ncascode pbias ncsource vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* lvt like the cascodes, holds the fold nodes at 0.4 to 0.45 V
+Xncdiode1 ncascode ncascode ncdiode1 vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xncdiode2 ncdiode1 ncascode vss vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* pmos cascode gate, about 0.28 uA and 0.77 V below vdd
+Xpcsink1 pcascode ibias pcsink1 vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpcsink2 pcsink1 ibias pcsink2 vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpcsink3 pcsink2 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpcdiode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, 5 uA tail
+Xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail9 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail10 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 150 um2 each for offset and 1/f noise
+Xinp foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=100 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+Xinn foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=100 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+
+* latch guard
+* Both inputs near vdd would turn the pair off and leave a second stable state
+* with both outputs at vdd, so these carry the tail current into the fold nodes
+* instead. They are short and wide to take all of it at ss and 1.62 V.
+Xbypassp foldp ibias tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbypassn foldn ibias tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* folded cascode, outp side
+* 3 uA in long stacks, their flicker noise stays under the input pair's
+Xsinkpa1 foldp ibias sinkpa1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpa2 sinkpa1 ibias sinkpa2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpa3 sinkpa2 ibias sinkpa3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpa4 sinkpa3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpb1 foldp ibias sinkpb1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpb2 sinkpb1 ibias sinkpb2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpb3 sinkpb2 ibias sinkpb3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpb4 sinkpb3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpc1 foldp ibias sinkpc1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpc2 sinkpc1 ibias sinkpc2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpc3 sinkpc2 ibias sinkpc3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkpc4 sinkpc3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trim stack, centres the common-mode loop
+Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinkpd3 sinkpd2 ibias sinkpd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinkpd4 sinkpd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+* wide and short for the most gm at 0.5 uA, it sets the fold-node pole
+Xncasp firstp ncascode foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpcasp firstp pcascode topp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xloadp topp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output stage, outp side, 2 uA
+* small gate keeps the first-stage node fast
+Xdrivep outp firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsourcep1 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcep2 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcep3 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcep4 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* miller compensation, about 250 kOhm and 1.3 pF
+Xzerop firstp zerop vss sky130_fd_pr__res_high_po_0p35 L=250
+Xmillerp1 zerop outp sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+Xmillerp2 zerop outp sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+
+* folded cascode, outn side
+* 3 uA in long stacks, their flicker noise stays under the input pair's
+Xsinkna1 foldn ibias sinkna1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkna2 sinkna1 ibias sinkna2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkna3 sinkna2 ibias sinkna3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkna4 sinkna3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknb1 foldn ibias sinknb1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknb2 sinknb1 ibias sinknb2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknb3 sinknb2 ibias sinknb3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknb4 sinknb3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknc1 foldn ibias sinknc1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknc2 sinknc1 ibias sinknc2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknc3 sinknc2 ibias sinknc3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinknc4 sinknc3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trim stack, centres the common-mode loop
+Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinknd3 sinknd2 ibias sinknd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinknd4 sinknd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+* wide and short for the most gm at 0.5 uA, it sets the fold-node pole
+Xncasn firstn ncascode foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpcasn firstn pcascode topn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xloadn topn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output stage, outn side, 2 uA
+* small gate keeps the first-stage node fast
+Xdriven outn firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsourcen1 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcen2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcen3 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsourcen4 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* miller compensation, about 250 kOhm and 1.3 pF
+Xzeron firstn zeron vss sky130_fd_pr__res_high_po_0p35 L=250
+Xmillern1 zeron outn sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+Xmillern2 zeron outn sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+
+* common-mode sense, outp against vcm
+Xcmtailas cmsensea pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xcmtailar cmrefa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* about 300 kOhm between the split tails keeps the pair linear over +-0.25 V
+Xcmdegena cmsensea cmrefa vss sky130_fd_pr__res_high_po_0p35 L=300
+Xcmsensea vss outp cmsensea cmsensea sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference device in halves, one into each fold node, so differential signals cancel
+Xcmrefap foldp vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xcmrefan foldn vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* common-mode sense, outn against vcm
+Xcmtailbs cmsenseb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xcmtailbr cmrefb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* about 300 kOhm between the split tails keeps the pair linear over +-0.25 V
+Xcmdegenb cmsenseb cmrefb vss sky130_fd_pr__res_high_po_0p35 L=300
+Xcmsenseb vss outn cmsenseb cmsenseb sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference device in halves, one into each fold node, so differential signals cancel
+Xcmrefbp foldp vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xcmrefbn foldn vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends ota
