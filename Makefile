@@ -2,9 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all tune test unit signoff pending arrays reference-level lock-plot clean
+.PHONY: all setup tune test unit signoff pending arrays reference-level lock-plot clean
 
 all: tune
+
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
 
 # main job: the whole channel locking to a 2 kHz reference at tt
 tune:

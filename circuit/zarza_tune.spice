@@ -19,7 +19,8 @@ xslave s_xa_p s_xa_n s_a_p s_a_n s_xb_p s_xb_n s_b_p s_b_n s_xs_p s_xs_n outp ou
 xshifter m_s_p m_s_n sh_p sh_n vcf vcg vcm band0 band1 ib8 vdd vss shifter
 xlimref refp refn gr_p gr_n vgh vss ib9 vdd vss limiter
 xlimsh sh_p sh_n dr_p dr_n vdh vss ib10 vdd vss limiter
-xpd gr_p gr_n dr_p dr_n ii_p ii_n ipd vdd vss pd
+* the multiplier's gates are crossed: rising vcf must come from a reference leading the shifted master
+xpd gr_n gr_p dr_p dr_n ii_p ii_n ipd vdd vss pd
 xint ii_p ii_n vcf vcfs vcg vcflo vcfhi vci rst ib11 vdd vss integrator
 
 * references and levels

@@ -95,3 +95,44 @@ First review
      - medium
      - One whole-circuit run within 4 CPU-minutes.
      - The CPU time of one ``tune`` run is given in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, raised three cases.
+Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The multiplier only sinks current from the integrator's inputs, about 1 nA each on
+       average, and nothing held their common mode, so they would drift by volts over seconds
+       and take the input pair or the multiplier out of range after the benches end.
+     - high
+     - A slow common-mode loop in the integrator drives balancing PMOS sources into both inputs
+       and holds them at vci = 0.60 V; the output common mode is vcg.
+     - ``pd`` bench: recovery from an input common mode displaced by 0.3 V (``cm_recover_ms``).
+   * - S2
+     - R2 and R_B work at different overdrives, so mobility reduction moves their ratio and,
+       nine times larger, Q; one VCQ, VCB pair can be centred but Q still moves with VCB at a
+       fixed ratio.
+     - high
+     - R2's width is set so that Q = 5 at VCB = 0.25 V, VCQ = 0.45 V, and the pin table limits
+       VCB to 0.20 to 0.30 V. Q still moves by about +-10 % over that range at tt, so the case
+       stays open.
+     - ``biquad`` bench prints Q at both ends of the VCB range (``q_vcb_lo``, ``q_vcb_hi``).
+   * - S3
+     - With the multiplier's current set by a replica of the tuned conductance, the loop's
+       crossover varies as 1/dV over the corners, so a loop fast enough at ss_hot is too fast
+       for the envelope pole at ff_cold, and the 20 ms lock limit is tight at ss_hot.
+     - medium
+     - None yet; the crossover at ff_cold and the lock time at ss_hot belong to the corners'
+       work, with the slave low-pass's lag counted.
+     - Row ``lock_time`` at ss_hot and ``tune`` overshoot at ff_cold (open).
