@@ -22,8 +22,8 @@
 .csparam vdd={vdd}
 .tran 1u {tstop} 0 {1/(200*fref)}
 
-* supply and controls
-vsup vdd 0 pwl(0 0 10u {vdd})
+* supply and controls; the supply ramp is the startup bench's job, so this run starts from its operating point
+vsup vdd 0 {vdd}
 vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+1u} 0)
 rrst rst_src rst 1k
 vb0 b0_src 0 {bit0*vdd}

@@ -62,6 +62,15 @@ xcin23 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin24 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin25 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin26 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the ota rings at a few MHz as an integrator with bare outputs, so each output carries 7 pF to vss
+xclp0 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclp1 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclp2 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclp3 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcln0 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcln1 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcln2 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcln3 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input common-mode loop: the vci side of the pair feeds a pfet diode beside a half-tail source, so the
 * balancing sources mirror only the current above half the tail, 0.8 nA at rest and up to 30 nA to recover
@@ -126,13 +135,15 @@ xhighgatediode highgate highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
 xhighsink inp highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave low-pass, about 100 Hz with 17 pF of mrc gates on vcfs
+* 200 pF and five times the pass width keep vcfs low in impedance at 2f, where the slave's own
+* signal injects current through its MRC channels
 * the pass devices copy the replica's gate drive from vcf, so their resistance does not follow vcf
 xlpsink lpgate ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlpreplica lpgate lpgate vcf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlppass1 vcf lpgate lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlppass2 lp1 lpgate lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlppass3 lp2 lpgate lp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlppass4 lp3 lpgate vcfs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlppass1 vcf lpgate lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xlppass2 lp1 lpgate lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xlppass3 lp2 lpgate lp3 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xlppass4 lp3 lpgate vcfs vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xcf0 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf1 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -144,4 +155,100 @@ xcf7 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf8 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf9 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf10 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf11 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf12 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf13 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf14 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf15 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf16 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf17 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf18 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf19 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf20 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf21 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf22 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf23 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf24 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf25 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf26 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf27 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf28 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf29 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf30 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf31 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf32 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf33 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf34 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf35 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf36 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf37 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf38 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf39 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf40 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf41 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf42 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf43 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf44 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf45 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf46 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf47 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf48 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf49 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf50 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf51 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf52 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf53 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf54 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf55 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf56 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf57 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf58 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf59 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf60 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf61 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf62 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf63 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf64 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf65 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf66 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf67 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf68 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf69 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf70 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf71 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf72 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf73 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf74 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf75 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf76 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf77 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf78 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf79 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf80 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf81 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf82 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf83 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf84 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf85 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf86 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf87 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf88 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf89 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf90 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf91 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf92 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf93 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf94 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf95 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf96 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf97 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf98 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf99 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf100 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf101 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf102 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf103 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf104 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf105 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf106 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends integrator

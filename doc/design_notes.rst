@@ -47,3 +47,43 @@ A linear-prediction fit on neighbouring samples taken at 50 points a period turn
 interpolation error into a 0.5 % error in f0, since x[n-1] and x[n-2] are then nearly equal. The
 fit now predicts from samples an eighth of a period apart, and takes them on a grid whose step is
 exactly 1/rate; a grid stretched to fit the window had put a further 0.16 % into f0.
+
+Loop polarity
+-------------
+
+The first whole-channel run drove vcf down onto its low clamp and held it there. Starting at
+VCF_LO, the shifted master is about 30 deg from the reference, inside the half-period of the
+multiplier's characteristic that leads to the lock at +90 deg, so only the sign was wrong. The
+multiplier's gates are now crossed at the top level.
+
+Lock point 4 % above the reference
+----------------------------------
+
+With the loop closed at tt, the slave settled 4.1 %, 4.2 % and 3.9 % above references of 1, 2 and
+3 kHz. The error is the same fraction at every frequency, so it is a phase offset of about 25 deg
+rather than a delay. The multiplier, the limiters and the integrator with the bias cell's own
+levels and current settle within 0.1 to 0.4 deg of quadrature in the ``pd`` bench, and a small-signal
+run of master and shifter at the lock's vcf puts their quadrature within 2.3 % of the run's
+reference. The remaining suspect is the master's large-signal response at 150 mV peak
+differential: a conductance that falls with amplitude lowers the master's f0 while it tracks the
+reference, and leaves the slave's small-signal f0 high. Running the master at half the gain
+(R_IN = 2 R1, which leaves f0 and Q alone) is the change to try first; it has not been simulated.
+
+Ripple on vcfs from the slave's own signal
+------------------------------------------
+
+dV at the slave carried 3.4 mV at twice the reference (2.0 % of dV) while the master's vcf carried
+0.6 mV, so the slave low-pass made the ripple worse. The slave's tone injects current at 2f into
+vcfs through the channel charge of its MRCs, which the differential drive cancels only to first
+order, and vcfs is a node of tens of megohms. The ripple alone keeps dV outside a 1 % band, and
+it modulates the slave's f0 at 2f, which adds to the THD. vcfs needs a lower impedance at audio
+frequencies: more capacitance with proportionally wider pass devices, or a buffer.
+
+Whole-channel simulation time
+-----------------------------
+
+One tune run of 28 ms took 24 CPU-minutes at tt against a budget of 4. Most steps sit at the
+2.5 us step limit, yet each needs 6 to 9 Newton iterations; with the shifter, limiters and
+integrator removed the same circuit needed 2.5. A longer step limit raised the iteration count
+more than it cut the steps, and looser tolerances gained 10 to 15 %. The supply ramp was moved out
+of the tune bench (the startup bench covers it), which saves a minute.

@@ -9,6 +9,7 @@ SHIFTER_SCALE = 4
 W_Q2 = 1.984
 W_QB = 1.94
 W_SHIFTER = 0.805
+W_IN_MASTER = 1.537
 R_SUM = "sky130_fd_pr__res_high_po w=1 l=460"
 
 STAGES = ["ip", "in", "xa_p", "xa_n", "a_p", "a_n", "xb_p", "xb_n", "b_p", "b_n",
@@ -41,7 +42,12 @@ def integrating(name, out, ground, scale=1):
 def biquad(side, tune):
     n = lambda node: f"{side}_{node}"
     lines = [f"* {'master' if side == 'm' else 'slave'}: stage a"]
-    lines.append(f"xrin{side} {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
+    if side == "m":
+        lines.append("* half the unit's conductance: the master runs at a gain of Q/2, which keeps its MRCs")
+        lines.append("* linear at the reference level and leaves f0 and Q alone")
+        lines.append(f"xrinm {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc w={W_IN_MASTER}")
+    else:
+        lines.append(f"xrins {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
     lines.append(f"xr1{side} {n('a_p')} {n('a_n')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
     lines.append(f"xr2{side} {n('g_p')} {n('g_n')} {n('xa_n')} {n('xa_p')} vcq vcg vss mrc w={W_Q2}")
     lines += integrating(f"a{side}p", n("a_p"), n("xa_n"))
