@@ -54,7 +54,10 @@ def test_case_file_from_the_cases_folder(tmp_path):
     for name in ("run.log", "tune.dat"):
         (tmp_path / name).write_text((CASES / "tune_short" / name).read_text())
     code, figures = run(tmp_path)
-    assert code == 0 and figures["settled"] in (0, 1)
+    assert code == 0
+    assert figures["settled"] == 1
+    assert figures["f0_error_pct"] == pytest.approx(0.67, abs=0.1)
+    assert figures["lock_ms"] == pytest.approx(14.1, abs=0.3)
 
 
 @pytest.mark.parametrize("damage", ["header", "log", "missing"])
