@@ -23,7 +23,33 @@ Tuning* (section 2), so that
  vcq, vcb ──► both biquads            bias: reference, start-up, vcm, vcg, levels, replica
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the bench
+and corner named beside it, run with `signoff sim` while the first cut was built. Rows that CI
+does not meet stand in `signoff/pending` with their best figures.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| lock to a 2 kHz reference (settled) | 1 | 1 at tt, ff_hot, ff_cold; 0 at ss_cold, ss_hot | tune, 2 kHz, five corners |
+| slave f0 against the reference | within 3 % | +0.67 % at tt; +0.13 to +1.01 % at the other corners | tune, 2 kHz |
+| lock time (dV at the slave within 1 %) | 20 ms | 14.1 ms at tt; 8.1 to 22.3 ms at the corners | tune, 2 kHz |
+| Q when tuned | 4.5 to 5.5 | 5.02 at tt; 4.59 to 5.46 at the corners | tune, 2 kHz |
+| THD at 200 mV peak differential | -45 dBc | -35.2 dBc at tt (at 2 kHz); -32.5 to -39.5 dBc at the corners | tune, 2 kHz |
+| supply power | 480 uW | 282 uW at tt | tune, 2 kHz, tt |
+| output noise, 100 Hz to 20 kHz | 120 uVrms | 123.5 uVrms at tt, 112 to 141 uVrms at the corners (op-amps 40 %) | noise, five corners |
+| least loop phase margin, differential | 45 deg | 52.3 deg at tt (slave stage S) | stability, tt |
+| least loop phase margin, common mode | 45 deg | 46.9 deg at tt; 44.7 deg at ff_hot (slave stage S) | stability |
+| reference current after a supply ramp | +-5 % | within 0.001 % at every corner | startup, five corners |
+| phase detector's DC phase error | | 0.10 deg at tt (0.016 % of f0) | pd, tt |
+| Q with vcf frozen mid-range | | 4.86 at tt; Q against the ideal equation -4.1 % | biquad, tt |
+| differential PSRR | 50 dB | not yet meaningful: see the design notes | psrr |
+
+![Lock at tt](doc/lock_transient.png)
+
+The plot shows dV at the master and at the slave while the loop locks to a 2 kHz reference at tt
+(tune bench, schematic), drawn by `tools/plot_lock.py` from that run's waveforms. The slave follows
+through its low-pass; the 4 kHz ripple is the slave's own signal coupling into vcfs.
 
 ## Running it
 
@@ -39,8 +65,8 @@ channel locking to a 2 kHz reference at tt) and the tests:
     make setup test
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. One tune run takes CPU_TIME of CPU
-time on this machine's kind (one ngspice thread).
+configuration in `signoff/`, and prints `signoff/pending`. One tune run of 28 ms takes about 24 CPU-minutes on one ngspice thread, six times the plan's
+budget of 4, so a whole CI run takes more than an hour on 8 cores.
 
 ## Pins
 
