@@ -30,11 +30,11 @@ arrays:
 
 # tuned f0 at 20 and 40 mV of reference, tt (a record, not a CI gate)
 reference-level:
-	signoff sim $(MAIN) tune --corner tt --at fref=2000,vref=0.02
-	signoff sim $(MAIN) tune --corner tt --at fref=2000,vref=0.04
+	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.02
+	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.04
 
 lock-plot:
-	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune, tt, 2 kHz, schematic"
+	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"
 
 clean:
 	rm -rf build spec

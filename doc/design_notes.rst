@@ -60,14 +60,15 @@ Lock point 4 % above the reference
 ----------------------------------
 
 With the loop closed at tt, the slave settled 4.1 %, 4.2 % and 3.9 % above references of 1, 2 and
-3 kHz. The error is the same fraction at every frequency, so it is a phase offset of about 25 deg
-rather than a delay. The multiplier, the limiters and the integrator with the bias cell's own
-levels and current settle within 0.1 to 0.4 deg of quadrature in the ``pd`` bench, and a small-signal
-run of master and shifter at the lock's vcf puts their quadrature within 2.3 % of the run's
-reference. The remaining suspect is the master's large-signal response at 150 mV peak
-differential: a conductance that falls with amplitude lowers the master's f0 while it tracks the
-reference, and leaves the slave's small-signal f0 high. Running the master at half the gain
-(R_IN = 2 R1, which leaves f0 and Q alone) is the change to try first; it has not been simulated.
+3 kHz. The error was the same fraction at every frequency, so it was a phase offset of about
+25 deg rather than a delay. The multiplier, the limiters and the integrator, with the bias cell's
+own levels and current, settle within 0.1 to 0.4 deg of quadrature in the ``pd`` bench, and a
+small-signal run of master and shifter put their quadrature within 2.3 % of the reference. The
+cause was the master's large-signal response: at a gain of Q it carried 150 mV peak differential,
+its MRC conductance fell with amplitude, and the loop pulled the master's large-signal f0 onto
+the reference while its small-signal f0, and the slave's, sat high. The master's input MRC now
+has half the unit's conductance, so the master runs at a gain of Q/2; R_IN does not enter f0 or
+Q. Together with the vcfs change below, the 2 kHz run at tt settled at +0.67 %.
 
 Ripple on vcfs from the slave's own signal
 ------------------------------------------
@@ -75,9 +76,27 @@ Ripple on vcfs from the slave's own signal
 dV at the slave carried 3.4 mV at twice the reference (2.0 % of dV) while the master's vcf carried
 0.6 mV, so the slave low-pass made the ripple worse. The slave's tone injects current at 2f into
 vcfs through the channel charge of its MRCs, which the differential drive cancels only to first
-order, and vcfs is a node of tens of megohms. The ripple alone keeps dV outside a 1 % band, and
-it modulates the slave's f0 at 2f, which adds to the THD. vcfs needs a lower impedance at audio
-frequencies: more capacitance with proportionally wider pass devices, or a buffer.
+order, and vcfs was a node of tens of megohms. The ripple alone kept dV outside a 1 % band, and
+it modulates the slave's f0 at 2f, which adds to the THD. The low-pass now has 196 pF of MIM on
+vcfs and pass devices five times wider, which keeps its corner and cuts the ripple to 0.78 % at
+tt. At ss_hot it is still 2.7 %, which keeps that corner from settling within 1 %.
+
+Integrator op-amp with bare outputs
+-----------------------------------
+
+As an integrator with nothing on its outputs the op-amp rang at a few MHz with about 90 mV peak to
+peak on vcf. It is stable from 3 pF a side, so each output of the integrator carries 7 pF of MIM,
+which no longer leaves its margin to the MRC gates that vcf happens to drive.
+
+PSRR bench's DC hold
+--------------------
+
+The ``psrr`` bench holds vcf through 100 MOhm paths and moves their source until dV reaches the
+value that puts the slave at 2 kHz. The search did not converge: at tt it left dV at 92 mV, and
+in mismatch samples the limiters' offsets put the multiplier's full current into the hold path
+and drove dV negative. The plain-corner figures near 190 dB only show that a symmetric schematic
+has no differential path from the supply; they say nothing about PSRR. The mismatch samples that
+ran gave 39 to 66 dB at those wrong operating points.
 
 Whole-channel simulation time
 -----------------------------

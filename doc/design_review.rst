@@ -47,7 +47,8 @@ First review
      - An 80 mV reference drives the master out of the MRCs' linear range and moves f0 by 3 to 6 %.
      - medium
      - Reference of 30 mV peak differential (20 to 40 mV) through 10 kOhm a side.
-     - ``tune`` at 20 and 40 mV by hand at tt (``make reference-level``); none yet at the corners.
+     - None yet: ``make reference-level`` runs ``tune`` at 20 and 40 mV at tt and has not been
+       run. The master now runs at a gain of Q/2, which cut a 4 % lock offset at 30 mV to 0.7 %.
    * - R6
      - Far from lock, DC offsets can hold the limiters still; without an upper clamp vcf can run
        to the rail.
@@ -74,7 +75,8 @@ First review
      - A PSRR bench with vcf frozen hides the supply's path through the tuning loop.
      - medium
      - The ``psrr`` bench keeps the integrator live and holds only its DC level.
-     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``.
+     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``. Its DC hold does not yet reach the lock
+       level, so neither figure means much (design notes).
    * - R11
      - Zero crossings of the ring-down give the damped frequency, 0.5 % low at Q = 5.
      - medium
