@@ -64,6 +64,9 @@ channel locking to a 2 kHz reference at tt) and the tests:
     make setup tune
     make setup test
 
+The channel has no logic of its own, so it has no logic bench, flow or logic fault. The layout
+of the core, the SystemVerilog model and the datasheet are not built yet (`signoff/pending`).
+
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`. One tune run of 28 ms takes about 24 CPU-minutes on one ngspice thread, six times the plan's
 budget of 4, so a whole CI run takes more than an hour on 8 cores.
