@@ -120,7 +120,8 @@ Each was run on the shortest bench that shows it.
      - high
      - A slow common-mode loop in the integrator drives balancing PMOS sources into both inputs
        and holds them at vci = 0.60 V; the output common mode is vcg.
-     - ``pd`` bench: recovery from an input common mode displaced by 0.3 V (``cm_recover_ms``).
+     - ``pd`` bench: recovery from an input common mode displaced by 0.3 V, row ``cm_recovery``
+       (0.5 to 0.9 ms at the five corners).
    * - S2
      - R2 and R_B work at different overdrives, so mobility reduction moves their ratio and,
        nine times larger, Q; one VCQ, VCB pair can be centred but Q still moves with VCB at a
@@ -129,7 +130,8 @@ Each was run on the shortest bench that shows it.
      - R2's width is set so that Q = 5 at VCB = 0.25 V, VCQ = 0.45 V, and the pin table limits
        VCB to 0.20 to 0.30 V. Q still moves by about +-10 % over that range at tt, so the case
        stays open.
-     - ``biquad`` bench prints Q at both ends of the VCB range (``q_vcb_lo``, ``q_vcb_hi``).
+     - ``biquad`` bench, rows ``q_vcb_low`` and ``q_vcb_high`` (open: 5.90 at ss_cold and 4.19 at
+       ff_hot).
    * - S3
      - With the multiplier's current set by a replica of the tuned conductance, the loop's
        crossover varies as 1/dV over the corners, so a loop fast enough at ss_hot is too fast
