@@ -45,9 +45,8 @@ def biquad(side, tune):
     if side == "m":
         lines.append("* half the unit's conductance: the master runs at a gain of Q/2, which keeps its MRCs")
         lines.append("* linear at the reference level and leaves f0 and Q alone")
-        lines.append(f"xrinm {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc w={W_IN_MASTER}")
-    else:
-        lines.append(f"xrins {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
+    width = f" w={W_IN_MASTER}" if side == "m" else ""
+    lines.append(f"xrin{side} {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc{width}")
     lines.append(f"xr1{side} {n('a_p')} {n('a_n')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
     lines.append(f"xr2{side} {n('g_p')} {n('g_n')} {n('xa_n')} {n('xa_p')} vcq vcg vss mrc w={W_Q2}")
     lines += integrating(f"a{side}p", n("a_p"), n("xa_n"))

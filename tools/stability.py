@@ -7,7 +7,6 @@ differential and the common-mode loop: Tv = -vA/vB and Ti = iA/iB, with iA the c
 driving side and iB the current into the load, give T = (Tv*Ti - 1)/(Tv + Ti + 2).
 """
 import argparse
-import cmath
 import math
 import os
 import re
@@ -196,10 +195,10 @@ def main():
     if not paths:
         raise StabilityError("no op-amp is reachable from the bench's top")
     header = Path(args.header).read_text()
+    corner = "\n".join(line for line in header.split("\n") if line.lower().startswith(".param"))
     results = []
     for number, path in enumerate(paths):
         label, cell_text, top = probed_path(cells, kept, path)
-        corner = "\n".join(line for line in header.split("\n") if line.lower().startswith(".param"))
         deck = "\n".join(["* stability probe " + label, header, *cell_text, *top, corner])
         outer = ".".join(label.split(".")[:-1])
         gains = loop_gain(deck, folder, f"probe{number}", {"dm": (outer, {"p": 1, "n": -1}), "cm": (outer, {"p": 1, "n": 1})})
