@@ -106,3 +106,39 @@ One tune run of 28 ms took 24 CPU-minutes at tt against a budget of 4. Most step
 integrator removed the same circuit needed 2.5. A longer step limit raised the iteration count
 more than it cut the steps, and looser tolerances gained 10 to 15 %. The supply ramp was moved out
 of the tune bench (the startup bench covers it), which saves a minute.
+
+Block-level failures
+--------------------
+
+These were met while each block was designed on its own bench, at tt and at ss_cold and ff_hot
+unless said otherwise.
+
+Bias. A beta multiplier with the poly resistor spread from -16 to +27 % over the corners, so the
+reference is threshold-referenced (V_GS over a poly resistor), which spreads -11.7 to +13.7 %. An
+unlimited start-up pull held the mirror gate below the resistor node after a 10 ms ramp and
+latched 35 uA; two long devices now limit it. A cascode on the reference diode gave a false
+operating point at ss_hot, so it was removed. Half-width lvt copies ran 8 % high (narrow width),
+so every copy keeps the width and scales the length. Leaky lvt band switches flattened the ipd
+steps at ff_hot; they are regular-threshold devices now.
+
+Op-amp. Miller compensation through the cascode node gave a complex pole pair and oscillation;
+Miller to the first-stage node through a poly nulling resistor replaced it. In unity feedback a
+second stable state with both outputs at vdd existed; two pfets from the tail to the fold nodes
+remove it. Short sinks dominated the flicker noise (126 nV/rtHz at 1 kHz); long stacked sinks
+give 55 nV/rtHz. An nfet_01v8 of W = 0.42 um evaluated to NaN at ss and is no longer used. Its
+operating point needs nodesets to avoid ngspice's transient fallback.
+
+Limiter, multiplier and integrator. With 100 pF a side the loop time constant was 3.6 ms, since
+vcf is half the differential output; C_I is 49 pF a side. Clamp bleed devices of W = 0.42 um gave
+NaN at ss; they are 0.5 um. The low clamp leaked 245 pA after reset from a copy error; its
+threshold source now sits beside its reference. A limiter drew 7.8 uA at ff_hot through a
+crowbarring inverter; a common-source stage fixed it. The pseudo-resistor coupling sagged 80 mV
+under ngspice's junction conductance and gave 1.3 mV of offset; the midpoint is now tied to the
+bias. The limiter offset was 2.1 mV rms; larger stage-one devices give 0.75 mV.
+
+Frozen-vcf Q against VCB
+------------------------
+
+At VCQ/VCB = 1.8 the slave's Q is 5.44 at VCB = 0.20 V and 4.44 at 0.30 V at tt (biquad), because
+R2 and R_B work at different overdrives and mobility reduction moves their ratio, nine times
+larger in Q. R2's width centres Q near VCB = 0.25 V only; the fix is still open.
