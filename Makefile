@@ -13,7 +13,10 @@ setup:
 tune:
 	signoff sim $(MAIN) tune --corner tt --at fref=2000
 
-test: unit signoff pending
+# the open list is printed whatever the verdict, and the verdict decides the exit status
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

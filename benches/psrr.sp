@@ -14,29 +14,40 @@
 .include quiet_channel.spice
 
 .control
-let dv = vector(2)
-let dv[0] = 0.19
-let hold = vector(2)
-let hold[0] = -1.1
+* vcf follows vhold in a straight line through the stiff DC hold, and the slave's peak follows vcf in
+* a near-straight line, so a secant search on vhold puts the peak at 2 kHz in a few passes
+let hv = vector(2)
+let fv = vector(2)
+let hnew = vector(2)
+let fnew = vector(2)
+let hv[0] = -1.2
+let hv[1] = -1.3
 let pass = 0
-while pass < 3
-* vcf follows the hold source one for one, with the opposite sign
-  let step = 0
-  while step < 2
-    alter vhold dc = hold[0]
-    op
-    let hold[0] = hold[0] + (v(vcf) - v(vcg) - dv[0])
-    let step = step + 1
+while pass < 6
+  if pass < 2
+    let hnew[0] = hv[pass]
+  else
+    let hnew[0] = hv[1] + (2000 - fv[1]) * (hv[1] - hv[0]) / (fv[1] - fv[0])
+    let hv[0] = hv[1]
+    let fv[0] = fv[1]
   end
-  alter vhold dc = hold[0]
+  alter vhold dc = hnew[0]
   alter @vinp[acmag] = 1
-  ac dec 400 1k 4k
+  ac dec 400 300 12k
   let h = v(outp) - v(outn)
-  meas ac fpeak when vp(h)=0 cross=1
-  let dv[0] = dv[0] * 2000 / fpeak
+  meas ac fpk max_at vm(h)
+  let fnew[0] = fpk
   destroy
+  if pass < 2
+    let fv[pass] = fnew[0]
+  else
+    let hv[1] = hnew[0]
+    let fv[1] = fnew[0]
+  end
   let pass = pass + 1
 end
+let fpeak_hz = fv[1]
+print fpeak_hz
 alter @vinp[acmag] = 0
 alter @vsup[acmag] = 1
 op
@@ -45,7 +56,12 @@ print dv_mv
 ac dec 20 100 100k
 let gain_db = db(v(outp) - v(outn))
 meas ac worst_db max gain_db
-let psrr_min_db = -worst_db
-print psrr_min_db
+* a hold that missed 2 kHz by more than 1 % gives no figure, so the row fails rather than reads
+if abs(fpeak_hz - 2000) < 20
+  let psrr_min_db = -worst_db
+  print psrr_min_db
+else
+  echo psrr: the DC hold did not put the slave's peak at 2 kHz
+end
 .endc
 .end

@@ -17,7 +17,13 @@ xdut inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf ii_p ii_n v
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* 100 MOhm with the 100 pF integrator puts its pole near 16 Hz, under the band; vhold is set in the deck
-vhold hold_src vcg -1.1
-rhold hold_src ii_n 100meg
-rholdf vcf ii_n 100meg
+* DC hold of the integrator: 1 MOhm from a source and 1 MOhm back from vcf make it a unity-gain
+* inverter at DC, stiff against the multiplier's +-1 nA (1 mV); each path has 1e9 H in series, over
+* 600 GOhm at 100 Hz against the 16 MOhm of the 100 pF integrator, so at every ac frequency the
+* integrator and the vcf path are live and the hold is open; -1.2 V puts dV near its 2 kHz lock level,
+* and the psrr deck sets vhold by its own search
+vhold hold_src vcg -1.2
+rhold hold_src hold_l 1meg
+lhold hold_l ii_n 1e9
+rholdf vcf holdf_l 1meg
+lholdf holdf_l ii_n 1e9

@@ -14,7 +14,9 @@
 .param vdd=1.8 fref=2000 vref=0.03 vq=0.45 vb=0.25
 .param band={fref < 1316 ? 0 : fref < 1749 ? 1 : fref < 2280 ? 2 : 3}
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
-.param trel=0.2m toff={floor(24m*fref + 0.5)/fref} tstop={toff + 8/fref}
+* rst is held 1 ms so that the bias, the clamp at VCF_LO and the precharged vcfs have settled
+* from whatever state the operating point leaves; the lock window is 24 ms after release
+.param trel=1m toff={floor((trel + 24m)*fref + 0.5)/fref} tstop={toff + 8/fref}
 .param vtone={0.2/5}
 .csparam fref={fref}
 .csparam toff={toff}

@@ -134,16 +134,25 @@ xhighbleed2 highbleed ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0
 xhighgatediode highgate highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhighsink inp highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slave low-pass, about 100 Hz with 17 pF of mrc gates on vcfs
-* 200 pF and five times the pass width keep vcfs low in impedance at 2f, where the slave's own
-* signal injects current through its MRC channels
-* the pass devices copy the replica's gate drive from vcf, so their resistance does not follow vcf
+* slave low-pass, about 100 Hz
+* 200 pF keeps vcfs low in impedance at 2f, where the slave's own signal injects current through
+* its MRC channels
+* the pass devices copy the replica's gate drive from vcf, so their resistance does not follow vcf;
+* the long replica stack puts them in strong inversion, because short weak-inversion devices
+* slewed vcfs up at under 40 mV/ms and the slave lagged the whole lock ramp
+* wells at vcf take the body effect off the gate drive and keep lpgate above the sink's knee
 xlpsink lpgate ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlpreplica lpgate lpgate vcf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlppass1 vcf lpgate lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xlppass2 lp1 lpgate lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xlppass3 lp2 lpgate lp3 vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xlppass4 lp3 lpgate vcfs vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=20 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xlpreplica1 lpr1 lpgate vcf vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpreplica2 lpr2 lpgate lpr1 vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpreplica3 lpr3 lpgate lpr2 vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpreplica4 lpgate lpgate lpr3 vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlppass1 vcf lpgate lp1 vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlppass2 lp1 lpgate lp2 vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlppass3 lp2 lpgate vcfs vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset precharge: rst ties vcfs to vcf, so the slave starts from the reset level whatever its
+* 200 pF held at power-up
+xlpresetn vcf rst vcfs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlpresetp vcf rstb vcfs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcf0 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf1 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf2 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,0 +1,1 @@
+.option gminsteps=200 srcsteps=200
