@@ -78,8 +78,10 @@ dV at the slave carried 3.4 mV at twice the reference (2.0 % of dV) while the ma
 vcfs through the channel charge of its MRCs, which the differential drive cancels only to first
 order, and vcfs was a node of tens of megohms. The ripple alone kept dV outside a 1 % band, and
 it modulates the slave's f0 at 2f, which adds to the THD. The low-pass now has 196 pF of MIM on
-vcfs and pass devices five times wider, which keeps its corner and cuts the ripple to 0.78 % at
-tt. At ss_hot it is still 2.7 %, which keeps that corner from settling within 1 %.
+vcfs, which cut the ripple to 0.78 % at tt. At ss_hot it was still 2.7 %. With the faster
+low-pass described below it is 1.6 %: in the last 5 ms before the tone stops, dV at the slave
+carries 1.7 mV at 4 kHz and a slow 1.6 mV component of a loop that is still settling, while the
+master's vcf carries 27 mV peak to peak (2 mV at tt). That corner still does not settle within 1 %.
 
 Integrator op-amp with bare outputs
 -----------------------------------
@@ -91,12 +93,54 @@ which no longer leaves its margin to the MRC gates that vcf happens to drive.
 PSRR bench's DC hold
 --------------------
 
-The ``psrr`` bench holds vcf through 100 MOhm paths and moves their source until dV reaches the
-value that puts the slave at 2 kHz. The search did not converge: at tt it left dV at 92 mV, and
-in mismatch samples the limiters' offsets put the multiplier's full current into the hold path
-and drove dV negative. The plain-corner figures near 190 dB only show that a symmetric schematic
-has no differential path from the supply; they say nothing about PSRR. The mismatch samples that
-ran gave 39 to 66 dB at those wrong operating points.
+The ``psrr`` bench first held vcf through 100 MOhm paths and moved their source until dV reached
+the value that puts the slave at 2 kHz. The search did not converge. With no tones the limiters
+sit at their offsets, so the multiplier puts its full current of about 1 nA, of either sign, into
+the hold path, and that sign flipped as vcf moved. Through 100 MOhm this stepped vcf by 0.1 to
+0.2 V, and at ff_hot the slave's peak left the search window, so the run gave no figure. The hold
+is now 1 MOhm with 1e9 H in series on each path, stiff at DC (1 mV for 1 nA) and open at every
+frequency of the sweep, and a secant search on the peak of the response sets its source. At tt
+and ff_hot the peak then lands at 1998 Hz.
+
+The plain-corner figures near 200 dB only show that a symmetric schematic has no differential
+path from the supply. In every mismatch sample tried (four at tt) ngspice's DC operating point
+fails and its transient fallback cannot settle the hold's inductors, so the hold misses 2 kHz and
+the deck prints no figure. Such a sample used to run its whole search on that state for about
+half an hour, so the deck now checks dV at its first operating point and stops there. Before the
+hold was changed, three samples gave 39 to 66 dB at wrong operating points.
+
+Slave low-pass slewed during lock
+---------------------------------
+
+The slave low-pass was a chain of short pfets biased in weak inversion by a replica. For a rise
+of vcf the chain saturates at about 7 nA, so vcfs slewed up at under 40 mV/ms and lagged the
+master by 40 to 50 mV through the whole lock ramp, which only ever rises from VCF_LO. At tt its
+pole was 54 Hz rather than the intended 100 Hz, and a 0.3 V step up did not reach 90 % within
+9 ms at any corner (block deck of the low-pass alone). The replica is now a stack of four
+0.42/20 um devices and the pass chain three, with their wells at vcf, so the pass devices work
+in strong inversion. The pole is 78 to 122 Hz over the corners and the same step settles to 90 %
+in 3.7 to 5.9 ms. In the tune bench at 2 kHz, lock fell from 14.0 to 11.3 ms at tt and from
+21.6 to 15.0 ms at ss_cold, which now settles.
+
+Mismatch sample started far from its reset state
+------------------------------------------------
+
+At tt with a 3 kHz reference, mismatch sample 5 gave no figure in CI (ring-down growing). Its DC
+operating point fails, and ngspice's transient fallback left the bias unsettled, so vcg rose
+after t = 0 and vcfs started 0.87 V below it. The slave then sat with its outputs at the rail,
+and the slewing low-pass needed more than the 24 ms lock window to bring vcfs back. rst now
+closes a transmission gate from vcf to vcfs, and the tune bench holds rst for 1 ms, so the
+channel is released from VCF_LO with vcfs beside it whatever the first operating point was. The
+same sample then locked to -0.79 % with Q = 5.47 (tune, tt, 3 kHz, seed 5, before the low-pass
+change).
+
+Integrator op-amp's common-mode loop at ss_cold
+-----------------------------------------------
+
+With the psrr bench's stiff hold in the shared quiet-channel fixture, the stability bench's
+operating point at ss_cold is a proper one, and there the integrator op-amp's common-mode loop
+has a gain under one at every frequency (0.74 at 10 Hz). Its outputs sit near 1.05 V, where the
+common-mode sense pairs run out of headroom. The fix is still open.
 
 Whole-channel simulation time
 -----------------------------
@@ -105,7 +149,8 @@ One tune run of 28 ms took 24 CPU-minutes at tt against a budget of 4. Most step
 2.5 us step limit, yet each needs 6 to 9 Newton iterations; with the shifter, limiters and
 integrator removed the same circuit needed 2.5. A longer step limit raised the iteration count
 more than it cut the steps, and looser tolerances gained 10 to 15 %. The supply ramp was moved out
-of the tune bench (the startup bench covers it), which saves a minute.
+of the tune bench (the startup bench covers it), which saves a minute. With the strong-inversion
+slave low-pass a run of 29 ms takes about 19 CPU-minutes (six runs side by side on 8 cores).
 
 Block-level failures
 --------------------

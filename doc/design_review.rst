@@ -75,8 +75,9 @@ First review
      - A PSRR bench with vcf frozen hides the supply's path through the tuning loop.
      - medium
      - The ``psrr`` bench keeps the integrator live and holds only its DC level.
-     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``. Its DC hold does not yet reach the lock
-       level, so neither figure means much (design notes).
+     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``. The hold now puts the slave at 2 kHz
+       at the plain corners, where the symmetric schematic gives no figure of meaning; in the
+       mismatch samples its operating point is not found yet (design notes).
    * - R11
      - Zero crossings of the ring-down give the damped frequency, 0.5 % low at Q = 5.
      - medium
@@ -137,6 +138,7 @@ Each was run on the shortest bench that shows it.
        crossover varies as 1/dV over the corners, so a loop fast enough at ss_hot is too fast
        for the envelope pole at ff_cold, and the 20 ms lock limit is tight at ss_hot.
      - medium
-     - None yet; the crossover at ff_cold and the lock time at ss_hot belong to the corners'
-       work, with the slave low-pass's lag counted.
+     - The slave low-pass now works in strong inversion, which took its slewing lag out of the
+       lock (ss_cold from 21.6 to 15.0 ms). The crossover itself is unchanged, so ss_hot still
+       settles too slowly and the crossover at ff_cold belongs to the corners' work.
      - Row ``lock_time`` at ss_hot and ``tune`` overshoot at ff_cold (open).

@@ -26,7 +26,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(waves["time"][keep] * 1e3, waves["dvm"][keep] * 1e3, label="master (vcf - vcg)", linewidth=0.8)
     axis.plot(waves["time"][keep] * 1e3, waves["dvs"][keep] * 1e3, label="slave (vcfs - vcg)", linewidth=1.2)
-    axis.set_xlabel("time (ms), rst released at 0.2 ms")
+    axis.set_xlabel(f"time (ms), rst released at {parameters['trel'] * 1e3:g} ms")
     axis.set_ylabel("dV (mV)")
     axis.set_title(args.title, fontsize=9)
     axis.grid(True, linewidth=0.3)

@@ -25,25 +25,27 @@ Tuning* (section 2), so that
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the bench
-and corner named beside it, run with `signoff sim` while the first cut was built. Rows that CI
-does not meet stand in `signoff/pending` with their best figures.
+Every figure below comes from ngspice on the schematic (no layout is drawn yet), from a whole
+`signoff run` of the configuration on a clean clone, at the bench and corner named beside it.
+Rows that are not met stand in `signoff/pending` with their best figures.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock to a 2 kHz reference (settled) | 1 | 1 at tt, ff_hot, ff_cold; 0 at ss_cold, ss_hot | tune, 2 kHz, five corners |
-| slave f0 against the reference | within 3 % | +0.67 % at tt; +0.13 to +1.01 % at the other corners | tune, 2 kHz |
-| lock time (dV at the slave within 1 %) | 20 ms | 14.1 ms at tt; 8.1 to 22.3 ms at the corners | tune, 2 kHz |
-| Q when tuned | 4.5 to 5.5 | 5.02 at tt; 4.59 to 5.46 at the corners | tune, 2 kHz |
-| THD at 200 mV peak differential | -45 dBc | -35.2 dBc at tt (at 2 kHz); -32.5 to -39.5 dBc at the corners | tune, 2 kHz |
+| lock to a 2 kHz reference (settled) | 1 | 1 at tt, ss_cold, ff_hot, ff_cold; 0 at ss_hot | tune, 2 kHz, five corners |
+| slave f0 against the reference | within 3 % | +0.53 % at tt; -1.72 to +0.96 % at every corner and reference | tune, 1, 2 and 3 kHz |
+| slave f0 over mismatch, 3 sigma | within 3 % | -4.8 to +5.0 % at 1 kHz, -2.7 to +3.4 % at 3 kHz | tune, tt, five samples |
+| lock time (dV at the slave within 1 %) | 20 ms | 11.3 ms at tt; 5.5 to 15.0 ms at the other corners, 24.0 ms at ss_hot | tune, 2 kHz |
+| Q when tuned | 4.5 to 5.5 | 5.05 at tt; 4.56 to 5.49 at every corner and reference | tune, 1, 2 and 3 kHz |
+| THD at 200 mV peak differential | -45 dBc | -35.4 dBc at tt; -31.4 to -39.1 dBc at the corners | tune, 1 kHz |
 | supply power | 480 uW | 282 uW at tt | tune, 2 kHz, tt |
-| output noise, 100 Hz to 20 kHz | 120 uVrms | 123.5 uVrms at tt, 112 to 141 uVrms at the corners (op-amps 40 %) | noise, five corners |
-| least loop phase margin, differential | 45 deg | 52.3 deg at tt (slave stage S) | stability, tt |
-| least loop phase margin, common mode | 45 deg | 46.9 deg at tt; 44.7 deg at ff_hot (slave stage S) | stability |
+| output noise, 100 Hz to 20 kHz | 120 uVrms | 123.5 uVrms at tt, 112.1 to 141.1 uVrms at the corners (op-amps 40 %) | noise, five corners |
+| least loop phase margin, differential | 45 deg | 51.3 deg at tt, 46.7 deg at ff_hot (slave stage S); not measured at ss | stability |
+| least loop phase margin, common mode | 45 deg | 46.9 deg at tt; 44.7 deg at ff_hot (slave stage S); not measured at ss | stability |
 | reference current after a supply ramp | +-5 % | within 0.001 % at every corner | startup, five corners |
-| phase detector's DC phase error | | 0.10 deg at tt (0.016 % of f0) | pd, tt |
-| Q with vcf frozen mid-range | | 4.86 at tt; Q against the ideal equation -4.1 % | biquad, tt |
-| differential PSRR | 50 dB | not yet meaningful: see the design notes | psrr |
+| phase detector's DC phase error | | 0.10 deg at tt (f0 offset 0.016 %), at most 0.12 deg | pd, five corners |
+| integrator input common mode after a 0.3 V step | 5 ms | 0.62 ms at tt, 0.48 to 0.86 ms | pd, five corners |
+| Q with vcf frozen mid-range | 4.5 to 5.5 | 4.91 at tt, 4.55 to 5.19 at the corners; against the ideal equation -3.0 % at tt | biquad |
+| differential PSRR | 50 dB | 201 to 209 dB at the corners, which only shows a symmetric schematic; mismatch samples give no figure yet | psrr |
 
 ![Lock at tt](doc/lock_transient.png)
 
@@ -68,8 +70,9 @@ The channel has no logic of its own, so it has no logic bench, flow or logic fau
 of the core, the SystemVerilog model and the datasheet are not built yet (`signoff/pending`).
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. One tune run of 28 ms takes about 24 CPU-minutes on one ngspice thread, six times the plan's
-budget of 4, so a whole CI run takes more than an hour on 8 cores.
+configuration in `signoff/`, and prints `signoff/pending`. One tune run of 29 ms at 2 kHz takes
+about 19 CPU-minutes on one ngspice thread, nearly five times the plan's budget of 4, so a whole
+CI run takes more than an hour on 8 cores.
 
 ## Pins
 
@@ -83,7 +86,7 @@ budget of 4, so a whole CI run takes more than an hour on 8 cores.
 | vcg | output | MRC gate reference, high impedance |
 | vcm | output | signal common mode, 0.40 V |
 | band1, band0 | input | coarse range, CMOS levels |
-| rst | input | high holds vcf at VCF_LO |
+| rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after power-up |
 | vcf | output | tuning voltage, for observation only |
 
 ## Bands
