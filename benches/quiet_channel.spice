@@ -17,11 +17,10 @@ xdut inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf ii_p ii_n v
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* DC hold of the integrator: 1 MOhm from a source and 1 MOhm back from vcf make it a unity-gain
-* inverter at DC, stiff against the multiplier's +-1 nA (1 mV); each path has 1e9 H in series, over
-* 600 GOhm at 100 Hz against the 16 MOhm of the 100 pF integrator, so at every ac frequency the
-* integrator and the vcf path are live and the hold is open; -1.2 V puts dV near its 2 kHz lock level,
-* and the psrr deck sets vhold by its own search
+* DC hold: 1 MOhm paths from vhold and from vcf make the integrator a unity-gain inverter at DC,
+* stiff against the multiplier's +-1 nA; 1e9 H in each path is over 600 GOhm at 100 Hz, against
+* about 30 MOhm of the 49 pF integrator capacitor, so at every ac frequency the integrator and the
+* vcf path are live; -1.2 V puts dV near its 2 kHz lock level, and the psrr deck searches vhold
 vhold hold_src vcg -1.2
 rhold hold_src hold_l 1meg
 lhold hold_l ii_n 1e9

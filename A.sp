@@ -1,1 +1,0 @@
-.option gminsteps=200 srcsteps=200
