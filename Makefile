@@ -2,16 +2,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays reference-level lock-plot clean
+.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels lock-plot clean
 
 all: tune
 
 setup:
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
-# main job: the whole channel locking to a 2 kHz reference at tt
+# main job: the whole channel locking to a 2 kHz reference at tt, one run that prints its figures;
+# rows that miss are the verdict of make test, so only a run that gave no figures fails here
 tune:
-	signoff sim $(MAIN) tune --corner tt --at fref=2000
+	@mkdir -p build
+	@signoff sim $(MAIN) tune --corner tt --at fref=2000 --samples 0 --out build/tune | tee build/tune.txt
+	@grep -q "^tune tt.* settled=" build/tune.txt
 
 # the open list is printed whatever the verdict, and the verdict decides the exit status
 test: unit
@@ -31,10 +34,29 @@ pending:
 arrays:
 	$(PYTHON) tools/gen_arrays.py
 
+# points, Newton iterations and CPU time of one tune run at tt, 2 kHz, on one ngspice thread
+cpu-time:
+	@mkdir -p build
+	signoff sim $(MAIN) tune --corner tt --at fref=2000 --samples 0 --out build/cpu-time > build/cpu-time.txt || true
+	$(PYTHON) tools/cpu_time.py build/cpu-time/spec/tune/tt_fref_*/run.log
+
+# the README's results table from the last signoff run of the main configuration
+results:
+	$(PYTHON) tools/results_table.py $(MAIN)
+
 # tuned f0 at 20 and 40 mV of reference, tt (a record, not a CI gate)
 reference-level:
-	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.02
-	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.04
+	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.02 --samples 0 --out build/reference-level-20
+	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.04 --samples 0 --out build/reference-level-40
+
+# level plan: slave levels, fine range, drive and THD, with the noise bench, at every corner (a record)
+LEVEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+levels:
+	@mkdir -p build/levels
+	@for corner in $(LEVEL_CORNERS); do \
+	  signoff sim $(MAIN) levels --corner $$corner --samples 0 --out build/levels/levels_$$corner | tee build/levels/levels_$$corner.txt; \
+	  signoff sim $(MAIN) noise --corner $$corner --samples 0 --out build/levels/noise_$$corner | tee build/levels/noise_$$corner.txt; \
+	done
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"

@@ -1,12 +1,11 @@
 * noise: slave output noise with vcfs frozen at a 2 kHz peak
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mrc.spice
 .include ../cells/core.spice
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 .include ../circuit/biquad.spice
 
-.param vdd=1.8 vq=0.45 vb=0.25
+.param vdd=1.8 vq=0.25 vb=0.25
 
 vsup vdd 0 {vdd}
 vdv vf_src vcg 0.19

@@ -1,6 +1,5 @@
 ota block bench: open-loop gain, loop margins, noise and supply current
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ota.spice
 
 .param vdd=1.8

@@ -19,10 +19,13 @@ cloadn outn 0 2p
 
 * DC hold: 1 MOhm paths from vhold and from vcf make the integrator a unity-gain inverter at DC,
 * stiff against the multiplier's +-1 nA; 1e9 H in each path is over 600 GOhm at 100 Hz, against
-* about 30 MOhm of the 49 pF integrator capacitor, so at every ac frequency the integrator and the
+* about 16 MOhm of the 98 pF integrator capacitor, so at every ac frequency the integrator and the
 * vcf path are live; -1.2 V puts dV near its 2 kHz lock level, and the psrr deck searches vhold
+* The vcf path starts at a unity buffer, because the integrator's amplifier sources 1 uA at most
+* and 0.75 uA into 1 MOhm would pull it off balance.
 vhold hold_src vcg -1.2
 rhold hold_src hold_l 1meg
 lhold hold_l ii_n 1e9
-rholdf vcf holdf_l 1meg
+eholdf holdf_src 0 vcf 0 1
+rholdf holdf_src holdf_l 1meg
 lholdf holdf_l ii_n 1e9

@@ -1,5 +1,4 @@
 * stability: every op-amp's differential and common-mode loop broken in place
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mrc.spice
 .include ../cells/core.spice
 .include ../cells/ota.spice
@@ -10,6 +9,6 @@
 .include ../cells/bias.spice
 .include ../circuit/biquad.spice
 .include ../circuit/zarza_tune.spice
-.param vdd=1.8 vq=0.45 vb=0.25
+.param vdd=1.8 vq=0.25 vb=0.25
 .include quiet_channel.spice
 .end

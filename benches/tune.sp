@@ -1,5 +1,4 @@
 * tune: whole channel locking to a reference tone
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mrc.spice
 .include ../cells/core.spice
 .include ../cells/ota.spice
@@ -11,18 +10,22 @@
 .include ../circuit/biquad.spice
 .include ../circuit/zarza_tune.spice
 
-.param vdd=1.8 fref=2000 vref=0.03 vq=0.45 vb=0.25
+.param vdd=1.8 fref=2000 vref=0.03 vq=0.25 vb=0.25
 .param band={fref < 1316 ? 0 : fref < 1749 ? 1 : fref < 2280 ? 2 : 3}
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
 * rst is held 1 ms so that the bias, the clamp at VCF_LO and the precharged vcfs have settled
 * from whatever state the operating point leaves; the lock window is 24 ms after release
-.param trel=1m toff={floor((trel + 24m)*fref + 0.5)/fref} tstop={toff + 8/fref}
+.param trel=1m toff={floor((trel + 24m)*fref + 0.5)/fref} tstop={toff + 10/fref}
 .param vtone={0.2/5}
 .csparam fref={fref}
 .csparam toff={toff}
 .csparam trel={trel}
 .csparam vdd={vdd}
-.tran 1u {tstop} 0 {1/(200*fref)}
+* klu cuts the factor and solve of the whole channel to a third, transients only
+.options klu
+* 100 points a period: against 200 at tt, 2 kHz, f0 moved by 0.04 % and the small-signal Q by
+* 1.6 %, for 0.64 of the CPU time
+.tran 1u {tstop} 0 {1/(100*fref)}
 
 * supply and controls; the supply ramp is the startup bench's job, so this run starts from its operating point
 vsup vdd 0 {vdd}
@@ -58,6 +61,7 @@ cloadn outn 0 2p
 .control
 save v(outp) v(outn) v(vcf) v(vcg) v(xdut.xchannel.vcfs) i(vsup)
 run
+rusage traniter tranpoints trantime
 print fref toff trel vdd
 let dvs = v(xdut.xchannel.vcfs) - v(vcg)
 let dvm = v(vcf) - v(vcg)

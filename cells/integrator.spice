@@ -1,79 +1,20 @@
 .subckt integrator inp inn vcf vcfs vcg vcflo vcfhi vci rst ibias vdd vss
 
-* bias, with a pfet copy of ibias for the ota
+* bias and amplifier
+* vcf is the amplifier's own output, so nothing swings near a sense with no headroom, and inp and inn sit at vci
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotamirror pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotabias otabias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamplifier inp inn vcf ibias vdd vss integrator_amplifier
 
-* 49 pF a side: vcf carries half the differential output, so this gives the 1.8 ms loop time constant at 1.6 nA
-xota inp inn vcf vcfn vcg otabias vdd vss ota
-xcip0 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip1 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip2 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip3 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip4 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip5 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip6 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip7 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip8 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip9 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip10 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip11 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip12 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip13 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip14 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip15 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip16 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip17 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip18 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip19 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip20 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip21 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip22 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip23 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip24 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip25 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcip26 vcfn inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin0 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin1 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin2 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin3 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin4 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin5 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin6 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin7 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin8 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin9 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin10 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin11 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin12 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin13 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin14 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin15 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin16 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin17 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin18 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin19 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin20 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin21 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin22 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin23 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin24 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin25 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin26 vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* the ota rings at a few MHz as an integrator with bare outputs, so each output carries 7 pF to vss
-xclp0 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclp1 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclp2 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclp3 vcf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcln0 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcln1 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcln2 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcln3 vcfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* integrating capacitors, 98 pF each
+* vcf carries the whole differential current, so 98 pF keeps the gain of 49 pF a side with half of it.
+* inp's capacitor equals the feedback one, so that the common-mode loop's equal currents leave vcf alone.
+xcfeedback vcf inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=54 mult=54
+xcreturn inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=54 mult=54
 
 * input common-mode loop: the vci side of the pair feeds a pfet diode beside a half-tail source, so the
-* balancing sources mirror only the current above half the tail, 0.8 nA at rest and up to 30 nA to recover
+* balancing sources mirror only the current above half the tail, what the multiplier sinks from inp
+* (0 to 1.6 nA) and up to 30 nA to recover
+* They can only source, so nothing may feed inp. Its sinks are the multiplier and the clamps.
 xcmtail1 cmtail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmtail2 cmtail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmref cmgate vci cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -135,8 +76,8 @@ xhighgatediode highgate highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
 xhighsink inp highgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave low-pass, about 100 Hz
-* 200 pF keeps vcfs low in impedance at 2f, where the slave's own signal injects current through
-* its MRC channels
+* The 200 pF returns to vcg, because the MRCs inject the same even-order charge into their vcfs and
+* vcg gates, and only vcfs - vcg tunes the slave. It ties the two nodes together at 2f.
 * the pass devices copy the replica's gate drive from vcf, so their resistance does not follow vcf;
 * the long replica stack puts them in strong inversion, because short weak-inversion devices
 * slewed vcfs up at under 40 mV/ms and the slave lagged the whole lock ramp
@@ -153,111 +94,16 @@ xlppass3 lp2 lpgate vcfs vcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1
 * 200 pF held at power-up
 xlpresetn vcf rst vcfs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlpresetp vcf rstb vcfs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcf0 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf1 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf2 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf3 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf4 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf5 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf6 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf7 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf8 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf9 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf10 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf11 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf12 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf13 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf14 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf15 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf16 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf17 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf18 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf19 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf20 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf21 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf22 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf23 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf24 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf25 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf26 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf27 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf28 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf29 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf30 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf31 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf32 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf33 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf34 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf35 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf36 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf37 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf38 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf39 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf40 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf41 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf42 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf43 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf44 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf45 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf46 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf47 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf48 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf49 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf50 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf51 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf52 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf53 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf54 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf55 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf56 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf57 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf58 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf59 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf60 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf61 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf62 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf63 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf64 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf65 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf66 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf67 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf68 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf69 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf70 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf71 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf72 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf73 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf74 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf75 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf76 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf77 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf78 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf79 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf80 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf81 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf82 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf83 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf84 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf85 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf86 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf87 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf88 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf89 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf90 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf91 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf92 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf93 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf94 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf95 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf96 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf97 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf98 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf99 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf100 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf101 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf102 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf103 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf104 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf105 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcf106 vcfs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf vcfs vcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=107 mult=107
 .ends integrator
+
+.subckt integrator_amplifier inp inn out nbias vdd vss
+* single stage, 1 uA tail copied from the integrator's bias diode
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide pair in weak inversion leaves the tail its knee at ss_cold
+xpairp mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpairn out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long mirror for about 50 dB, still saturated with out at vdd - 0.2 V
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends integrator_amplifier

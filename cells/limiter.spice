@@ -17,16 +17,8 @@ xelementbias4 eb3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0
 xreplica egate egate incm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ac coupling, 6.3 pF a side against about 1.7 pF of input pair
-xccp0 inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccp1 inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccp2 inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccp3 inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccp4 inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn0 inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn1 inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn2 inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn3 inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccn4 inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xccp inp inp_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=5 mult=5
+xccn inn inn_ac sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=5 mult=5
 
 * the elements sit between the two sides, so they carry no common-mode signal and bend alike on both half-waves
 * their conductance grows with the swing, so the corner is held near 7 Hz to keep the sh and ref phase leads within 0.1 deg
@@ -73,5 +65,10 @@ xdrivepp outp invb vhi vhi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 a
 xdrivepn outp invb vlo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrivenp outn inva vhi vhi sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrivenn outn inva vlo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* edge capacitors slow the inverter edges, which a whole-channel transient then takes in fewer
+* Newton steps; both limiters carry the same, so their delays still match
+xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinva inva vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcinvb invb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdecouple vhi vlo sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends limiter

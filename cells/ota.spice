@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm ibias vdd vss
+.subckt ota inp inn outp outn vcm ibias vdd vss drive=1 zero_length=250
 
 * bias input
 * nmos unit 4/16, four in series per 1 uA. Every stack that sets the current
@@ -34,16 +34,7 @@ Xpcsink3 pcsink2 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=
 Xpcdiode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, 5 uA tail
-Xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail9 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xtail10 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 mult=10
 * 150 um2 each for offset and 1/f noise
 Xinp foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=100 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 Xinn foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=100 nf=1 ad=29 as=29 pd=200.6 ps=200.6
@@ -57,18 +48,10 @@ Xbypassn foldn ibias tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.
 
 * folded cascode, outp side
 * 3 uA in long stacks, their flicker noise stays under the input pair's
-Xsinkpa1 foldp ibias sinkpa1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpa2 sinkpa1 ibias sinkpa2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpa3 sinkpa2 ibias sinkpa3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpa4 sinkpa3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpb1 foldp ibias sinkpb1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpb2 sinkpb1 ibias sinkpb2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpb3 sinkpb2 ibias sinkpb3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpb4 sinkpb3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpc1 foldp ibias sinkpc1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpc2 sinkpc1 ibias sinkpc2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpc3 sinkpc2 ibias sinkpc3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkpc4 sinkpc3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkp1 foldp ibias sinkp1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkp2 sinkp1 ibias sinkp2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkp3 sinkp2 ibias sinkp3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkp4 sinkp3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
 Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
@@ -79,32 +62,20 @@ Xncasp firstp ncascode foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=
 Xpcasp firstp pcascode topp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xloadp topp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output stage, outp side, 2 uA
+* output stage, outp side, 2 uA a drive unit
 * small gate keeps the first-stage node fast
-Xdrivep outp firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsourcep1 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcep2 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcep3 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcep4 outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* miller compensation, about 250 kOhm and 1.3 pF
-Xzerop firstp zerop vss sky130_fd_pr__res_high_po_0p35 L=250
-Xmillerp1 zerop outp sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-Xmillerp2 zerop outp sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+Xdrivep outp firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={drive} mult={drive}
+Xsourcep outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m={4*drive} mult={4*drive}
+* miller compensation, 1.3 pF and a nulling resistor of about 1 kOhm an um of zero_length
+Xzerop firstp zerop vss sky130_fd_pr__res_high_po_0p35 L={zero_length}
+Xmillerp zerop outp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 m=2 mult=2
 
 * folded cascode, outn side
 * 3 uA in long stacks, their flicker noise stays under the input pair's
-Xsinkna1 foldn ibias sinkna1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkna2 sinkna1 ibias sinkna2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkna3 sinkna2 ibias sinkna3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinkna4 sinkna3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknb1 foldn ibias sinknb1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknb2 sinknb1 ibias sinknb2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknb3 sinknb2 ibias sinknb3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknb4 sinknb3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknc1 foldn ibias sinknc1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknc2 sinknc1 ibias sinknc2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknc3 sinknc2 ibias sinknc3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsinknc4 sinknc3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkn1 foldn ibias sinkn1 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkn2 sinkn1 ibias sinkn2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkn3 sinkn2 ibias sinkn3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+Xsinkn4 sinkn3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
 Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
@@ -115,17 +86,13 @@ Xncasn firstn ncascode foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=
 Xpcasn firstn pcascode topn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xloadn topn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output stage, outn side, 2 uA
+* output stage, outn side, 2 uA a drive unit
 * small gate keeps the first-stage node fast
-Xdriven outn firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsourcen1 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcen2 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcen3 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsourcen4 outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* miller compensation, about 250 kOhm and 1.3 pF
-Xzeron firstn zeron vss sky130_fd_pr__res_high_po_0p35 L=250
-Xmillern1 zeron outn sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-Xmillern2 zeron outn sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+Xdriven outn firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={drive} mult={drive}
+Xsourcen outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m={4*drive} mult={4*drive}
+* miller compensation, 1.3 pF and a nulling resistor of about 1 kOhm an um of zero_length
+Xzeron firstn zeron vss sky130_fd_pr__res_high_po_0p35 L={zero_length}
+Xmillern zeron outn sky130_fd_pr__cap_mim_m3_1 W=18 L=18 m=2 mult=2
 
 * common-mode sense, outp against vcm
 Xcmtailas cmsensea pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58

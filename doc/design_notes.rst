@@ -4,12 +4,14 @@ Design notes
 Each entry records a design failure met while building the channel, its cause and the fix.
 Figures come from ngspice runs on the schematic at tt unless a corner is named.
 
-MIM capacitors do not multiply
+MIM capacitors and multipliers
 ------------------------------
 
-The kit's ``cap_mim_m3_1`` takes ``mult`` only to scale its mismatch; its capacitance stays that
-of one unit. Arrays are therefore written out unit by unit by ``tools/gen_arrays.py``, which also
-gives every unit its own mismatch draw.
+The kit's ``cap_mim_m3_1`` takes ``mult`` only to scale its mismatch, so ``mult`` alone leaves the
+capacitance of one unit. A group of identical units is one instance with ``m=N mult=N``, which
+gives N times the capacitance with the group's own mismatch (core bench, tt: 130.9 pF for 72
+units of 30 x 30 um). ``tools/gen_arrays.py`` writes the arrays that way. Units that must mismatch
+each other, such as the master's and the slave's, stay separate instances.
 
 Narrow shifter MRC
 ------------------
@@ -39,6 +41,218 @@ to 0.17 V gave -40 dBc and 0.24 V gave -48 dBc. Each step raises F = 1 + 2*Vov_l
 the noise, and lifts vcg, which costs tuning range at ss, 1.62 V, where vcf can reach only
 vdd - 0.2 V. Moving the MRC bodies from vss to vcm made it worse (-32 dBc at the same overdrive).
 The first cut sets Vov_lo to 0.15 V and leaves the THD row open.
+
+Level plan
+----------
+
+Every frequency MRC sees, at each terminal, the sum of its devices' channel conductances, F*G with
+F = 1 + 2*Vov_lo/dV. Vov_lo is the overdrive of the vcg devices at vcm and dV = V(vcfs) - V(vcg).
+Vov_lo must be large enough that the vcg devices stay in triode at the peak of every MRC terminal,
+and small enough that F, which multiplies the MRC noise, the op-amps' noise gain and their load,
+stays low where dV is least (ff_cold, bottom of a band). The tables below set those levels for
+the rebuild. They compare the present circuit with a proposed point built in scratch copies of
+the cells.
+
+The proposed point differs from the present circuit as follows.
+
+============================== ======================================= =========================================
+item                           present                                 proposed (scratch copy)
+============================== ======================================= =========================================
+vcm                            0.40 V (level string tap ``cm_ref``)    0.30 V (tap ``s6``)
+vcg                            replica diode, Vov_lo about 0.12 V      same diode with 200 kOhm (``l=200``) in
+                                                                       series, Vov_lo 0.23 to 0.25 V
+stage A scale                  outputs 141 mV a side                   R1, R3i and C_A times 1.414, stage S
+                                                                       resistor from A at ``l=325``, 100 mV a side
+capacitance a side, band 2     131 pF (72 units)                       240 pF (132 units), stage A 339 pF
+frequency MRC width            3 um                                    5.43 um, R1 and R3i 7.65 um
+Q units (R2, R_B)              0.42 um                                 0.71 um
+output stage driver            W/L = 1/1, drive=4 (8 uA a side)        W/L = 4/1, drive=4 (8 uA a side)
+op-amp input pair              100/1.5 um (150 um2)                    200/1.5 um (300 um2)
+band plan and fine range       four bands of 1.32:1                    unchanged
+============================== ======================================= =========================================
+
+Figures come from ``make levels``, which runs the ``levels`` bench (``benches/levels.sp``) and the
+``noise`` bench at every corner. The ``levels`` bench holds the slave's control through 100 Ohm
+and 10 nF. It searches dV for the peak at each band's lowest and highest reference, reads F from
+a probe as wide as R1 at the slave's gates (terminal conductance over differential conductance,
+small signal at 300 Hz), and takes Vov_lo = (F - 1)*dV/2 at the bottom of band 0. The triode
+margin is the overdrive of the vcg devices at the largest terminal level above vcm, from probes
+lifted 0 to 200 mV. THD is taken over the last four periods of a 12 ms transient at 1 kHz in
+band 0, with 200 mV peak differential at the slave output. The output-stage current is the
+drain current of stage A's driver. Every figure is a schematic figure, at VCQ = VCB = 0.25 V.
+
+Present point
+~~~~~~~~~~~~~
+
+Measured on the circuit as it stands (``levels`` and ``noise`` benches, schematic). The ss_cold,
+ss_hot and ff_cold columns of the ``levels`` bench come from an earlier form of the deck that
+measured F with a 10 mV dc drive. At tt that form read F 2.7 % and Vov_lo 5 % below the final
+deck (2.47 against 2.54, 0.119 against 0.125 V), with every other row the same. The vcf entry
+gives the ceiling VDD - 0.2 V in parentheses.
+
+=========================================== ====== ================ ================ ================ ================ =================
+quantity                                    bench  tt               ss_cold          ss_hot           ff_cold          ff_hot
+=========================================== ====== ================ ================ ================ ================ =================
+vcm (V)                                     levels 0.400            0.420            0.401            0.397            0.378
+vcg (V)                                     levels 1.045            1.095            1.041            1.041            0.987
+Vov_lo (V)                                  levels 0.124            0.108            0.126            0.117            0.141
+dV, band 0 bottom to top (mV)               levels 162 to 213       160 to 211       233 to 309       119 to 156       174 to 230
+dV, band 1 bottom to top (mV)               levels 160 to 213       159 to 210       231 to 309       117 to 156       172 to 229
+dV, band 2 bottom to top (mV)               levels 159 to 208       158 to 206       230 to 302       117 to 153       171 to 224
+dV, band 3 bottom to top (mV)               levels 162 to 214       161 to 211       234 to 310       119 to 156       174 to 230
+F, band bottoms (largest)                   levels 2.56             2.37             2.10             3.00             2.65
+F, band tops (least)                        levels 2.17             2.02             1.82             2.49             2.23
+vcf at the top of band 3 (V)                levels 1.258 (1.60)     1.306 (1.42)     1.352 (1.42)     1.197 (1.78)     1.218 (1.78)
+swing a side: A, B, S, G (mV)               levels 139, 97, 99, 106 132, 91, 94, 113 138, 96, 99, 178 142, 99, 101, 71 142, 99, 101, 104
+largest terminal peak above vcm (mV)        levels 133              143              198              114              127
+triode margin at that peak (V)              levels 0.017            0.009            0.004            0.023            0.028
+stage A output stage: bias, peak swing (uA) levels 8.1, 2.2         7.7, 2.0         7.0, 1.9         9.3, 2.7         8.5, 2.3
+stage A gm2, F*G of R1 (uS)                 levels 103, 4.2         104, 4.4         85, 4.0          123, 4.2         100, 3.8
+gm2 / F*G                                   levels 24.6             23.5             21.5             29.0             26.3
+THD, HD3 at 1 kHz (dBc)                     levels -35.1, -35.1     -33.1, -33.1     -34.9, -35.0     -36.1, -36.1     -37.2, -37.2
+dV at 2 kHz (mV)                            noise  182              181              264              134              196
+noise (uVrms)                               noise  124.7            108.5            111.2            147.7            140.9
+noise power: MRC, sum R, op-amps (%)        noise  52, 7, 41        48, 10, 42       48, 12, 39       53, 4, 43        57, 6, 38
+=========================================== ====== ================ ================ ================ ================ =================
+
+Power at tt is 412 uW (operating point of the whole channel with rst held, schematic).
+
+Proposed point
+~~~~~~~~~~~~~~
+
+Measured on scratch copies of ``bias``, ``ota``, ``core`` and ``shifter`` with the changes
+above (``levels`` bench with ``--at probe_w=7.648``, and ``noise``, schematic). The F*G row is
+that of the 7.65 um R1. At
+ss_cold the noise bench's peak search found no phase crossing from its starting dV on this point
+and gave no figure. The Q that the noise bench reports is 4.84 at tt, 4.68 at ss_hot, 4.93 at
+ff_cold and 3.04 at ff_hot.
+
+=========================================== ====== =============== =============== =============== ================= ==============
+quantity                                    bench  tt              ss_cold         ss_hot          ff_cold           ff_hot
+=========================================== ====== =============== =============== =============== ================= ==============
+vcm (V)                                     levels 0.300           0.315           0.301           0.297             0.284
+vcg (V)                                     levels 1.028           1.078           1.024           1.025             0.971
+Vov_lo (V)                                  levels 0.235           0.228           0.249           0.229             0.251
+dV, band 0 bottom to top (mV)               levels 157 to 208      152 to 201      226 to 302      116 to 154        174 to 232
+dV, band 1 bottom to top (mV)               levels 155 to 208      150 to 200      223 to 302      115 to 153        172 to 232
+dV, band 2 bottom to top (mV)               levels 155 to 203      149 to 196      223 to 295      114 to 150        172 to 227
+dV, band 3 bottom to top (mV)               levels 158 to 209      152 to 202      227 to 304      116 to 154        176 to 235
+F, band bottoms (largest)                   levels 4.04            4.05            3.23            5.00              3.92
+F, band tops (least)                        levels 3.26            3.27            2.66            3.98              3.15
+vcf at the top of band 3 (V)                levels 1.238 (1.60)    1.280 (1.42)    1.328 (1.42)    1.179 (1.78)      1.207 (1.78)
+swing a side: A, B, S, G (mV)               levels 99, 99, 99, 112 97, 96, 97, 112 95, 96, 95, 160 100, 100, 100, 80 89, 88, 85, 95
+largest terminal peak above vcm (mV)        levels 98              113             170             68                76
+triode margin at that peak (V)              levels 0.117           0.093           0.053           0.147             0.155
+stage A output stage: bias, peak swing (uA) levels 8.1, 4.3        7.7, 4.3        7.0, 3.5        9.4, 5.2          8.5, 3.6
+stage A gm2, F*G of R1 (uS)                 levels 155, 16.4       157, 18.5       126, 14.9       186, 17.8         149, 14.2
+gm2 / F*G                                   levels 9.4             8.5             8.4             10.5              10.4
+THD, HD3 at 1 kHz (dBc)                     levels -46.7, -46.8    -39.9, -41.0    -42.0, -42.5    -47.9, -47.9      -39.1, -39.3
+dV at 2 kHz (mV)                            noise  178             no figure       257             131               198
+noise (uVrms)                               noise  140.1           no figure       120.0           168.2             146.1
+noise power: MRC, sum R, op-amps (%)        noise  37, 7, 57       no figure       35, 11, 53      37, 4, 60         25, 4, 71
+=========================================== ====== =============== =============== =============== ================= ==============
+
+Power at tt is 413 uW (operating point of the whole channel with rst held, schematic).
+
+What the tables decide
+~~~~~~~~~~~~~~~~~~~~~~
+
+No point meets every row at every corner. The present circuit misses the THD limit at every
+corner (-33.1 dBc at ss_cold) and the noise limit at tt, ff_cold and ff_hot (147.7 uVrms at
+ff_cold). The proposed point reaches -47.9 dBc at ff_cold and -46.7 dBc at tt, but not -45 dBc at
+ss_cold (-39.9), ss_hot (-42.0) or ff_hot (-39.1), and its noise is worse than today at every
+corner measured (168.2 uVrms at ff_cold). Power stays at 413 uW.
+
+The noise grew because the op-amps' noise gain follows F. Each virtual ground sees the
+terminal conductances F*G of its input and feedback MRCs, so an op-amp's noise power at the output
+goes as F squared, while the MRCs' own noise goes as F/C. Two runs of the proposed point at
+ff_cold fit this within 5 % (band 2 at dV = 131 mV, F = 4.49, 168.2 uVrms, and band 1 at
+dV = 176 mV, F = 3.60, 135.2 uVrms, both with the slave at 2 kHz):
+
+    op-amp noise power = 845 uV2 * F^2, MRC and sum-resistor noise power = 343000 uV2 * F / N
+
+where N is the number of 1.82 pF units in stage B's capacitor (132 for 240 pF). Capacitance
+alone therefore cannot hold the noise once F doubles, and the op-amps' share rose from 43 % to
+60 % at ff_cold. Scaling stage A down also raised op-amp A's contribution relative to the signal.
+
+The tables decide the following.
+
+================================ ============================================================
+item                             decision
+================================ ============================================================
+vcm                              0.30 V, with the op-amp's fold nodes lowered by about 0.1 V.
+                                 At 0.30 V the vcm buffer gives 0.284 V at ff_hot, where the
+                                 op-amp tail sits at 0.479 V and the input pair's drains at
+                                 0.416 V (63 mV across the pair), so the op-amps lose gain and
+                                 Q falls to 3.0. With vcm at 0.40 V and the rest of the
+                                 proposed point, Q at ff_hot is 4.51. A higher vcm costs fine
+                                 range instead, because every 50 mV lifts vcg and lowers the
+                                 dV ceiling at ss_cold by as much. The sink stacks need a
+                                 headroom check at the lower fold level.
+Vov_lo                           0.23 V at the worst corner, from the present replica with
+                                 200 kOhm (0.5 uA) in series: 0.228 to 0.251 V measured, that is
+                                 vcg about 0.73 V above vcm at tt.
+stage A                          scaled to 100 mV a side (R1, R3i and C_A times 1.414). It moves
+                                 the largest terminal to stage G.
+stage G                          R2 and R_B widened together by 1.6 (Q unchanged, predicted),
+                                 because g = R_B/R_A follows K*dV/VCB and stage G swings 160 mV
+                                 a side at ss_hot (triode margin 0.053 V) against 80 mV at
+                                 ff_cold.
+capacitance a side               320 pF (176 units) where the slave sits at 2 kHz at ff_cold,
+                                 with band selection and the op-amp noise halved (98 uVrms
+                                 predicted). Without the op-amp change, 360 pF gives 113 uVrms.
+                                 The present band plan at 240 pF already needs about 2 mm2 of
+                                 MIM for both biquads, against 0.92 mm2 today.
+output stage                     driver W/L = 4/1 at drive=4 gives gm2 = 8.4 to 10.5 times F*G;
+                                 drive=5 (10 uA a side) in stages A, B and G for at least 10 at
+                                 ss_hot. Stage A's driver swings 3.5 to 5.2 uA around 7.0 to
+                                 9.4 uA and stays in class A.
+op-amp input pair                300 um2 (200/1.5 um), kept: pair flicker is still the largest
+                                 op-amp part. The op-amp noise power must halve again at a given
+                                 F (longer sinks and a larger pair, since doubling the slave's
+                                 tail and sink currents would add about 72 uW).
+fine range                       2.65:1 measured (310 mV at the top of band 3, ss_hot, to
+                                 117 mV at the bottom of band 2, ff_cold). It sets F = 5.0 at
+                                 ff_cold, and it is the change that closes the noise row.
+================================ ============================================================
+
+The change that would close the noise row is automatic band selection. If a coarse loop picks
+the band from dV, the fine range needs to cover one band step with margin (about 1.5:1) rather
+than process, temperature and a band step. The top of the fine range is bounded by the vcf
+ceiling at ss_cold (1.42 V - 1.078 V = 0.342 V), so dV would run from 0.228 to 0.342 V and F
+would not exceed 3.0. The bands must then span the 1.96:1 corner spread of K/C times the 3:1
+reference range, about 5.9:1. Steps of 1.32:1 with the 1.5:1 fine range on the last one need six
+bands (three control bits). This is a change of the architecture and needs the design review.
+
+================================================ ============ ========== =================
+point at ff_cold, slave at 2 kHz                 F            noise      basis
+================================================ ============ ========== =================
+proposed, band 2 (as built)                      4.49         168.2      noise, measured
+proposed, band 1 (dV = 176 mV)                   3.60         135.2      noise, measured
+proposed with today's MRC widths (dV = 239 mV)   2.92         114.7      noise, measured
+band selection, 240 pF                           3.0          124        fit above
+band selection, 360 pF                           3.0          113        fit above
+band selection, 240 pF, op-amp noise halved      3.0          108        fit above
+band selection, 320 pF, op-amp noise halved      3.0          98         fit above
+================================================ ============ ========== =================
+
+Noise is in uVrms, schematic, ff_cold. The band-selection rows are predictions, not runs. The
+copy with today's MRC widths puts dV at ff_cold where band selection would, but its dV would pass
+the vcf ceiling at ss, so it stands for ff_cold alone. Its Q fell to 4.50, and at Q = 5 its noise
+would be about 121 uVrms, in line with the fit.
+
+THD at ss_cold is set by the op-amps rather than the triode margin. A further copy with Vov_lo
+raised to 0.284 V (300 kOhm in series with the replica) kept 0.155 V of margin at ss_cold but gave
+-34.2 dBc, against -39.9 dBc at 0.228 V, and its output compressed to 177 mV peak differential
+at the drive that gives 200 mV in the small-signal response (gm2 = 7.3 times F*G). The THD row
+therefore needs gm2 of at least 10 times F*G at ss as well as the margin, and it gains from the
+lower F of band selection, which lightens the op-amps' load. The copy with today's MRC widths
+shows this at ff_cold: F = 3.17 at the band bottoms, gm2 = 16 times F*G, 0.116 V of margin and
+-49.7 dBc, against -47.9 dBc at F = 5.0. Its gain at f0 was 4.35 rather than 4.98, and the
+cause of that Q loss was not found. THD above 1 kHz and at the band tops was not measured.
+
+Power is predicted at 456 uW at tt with drive=5 in stages A, B and G of both biquads (413 uW
+measured with drive=4, plus 2 uA a side in twelve op-amp halves at 1.8 V), under the 480 uW limit.
 
 Ring-down fit conditioning
 --------------------------
@@ -134,23 +348,119 @@ channel is released from VCF_LO with vcfs beside it whatever the first operating
 same sample then locked to -0.79 % with Q = 5.47 (tune, tt, 3 kHz, seed 5, before the low-pass
 change).
 
-Integrator op-amp's common-mode loop at ss_cold
------------------------------------------------
+Integrator with a single-ended output
+-------------------------------------
 
-With the psrr bench's stiff hold in the shared quiet-channel fixture, the stability bench's
-operating point at ss_cold is a proper one, and there the integrator op-amp's common-mode loop
-has a gain under one at every frequency (0.74 at 10 Hz). Its outputs sit near 1.05 V, where the
-common-mode sense pairs run out of headroom. The fix is still open.
+The integrator first used the shared op-amp with 49 pF from each output to the opposite input,
+and vcf was one of its outputs. Those outputs sit near vcg (about 1.05 V). With no reference tone
+vcf runs to VCF_HI while the other output falls to about 0.3 V, and the op-amp's common-mode
+sense, made for outputs near vcm, has no headroom there at 1.62 V. At ss_cold its common-mode loop
+gain stayed under one (0.74 at 10 Hz), so the stability bench stopped there. At ss_hot the output
+common mode settled at 1.382 V instead of 1.05 V, and vcf carried 6.6 mV peak to peak near lock
+(3.2 mV at tt).
+
+The integrator now has an amplifier of its own, an nfet_01v8_lvt pair with a pfet_01v8_lvt
+mirror at 1 uA. Its one output is vcf, and its inputs stay at vci under the input common-mode
+loop, so no common-mode sense sits on a node that swings. vcf carries the whole differential
+current, so 98 pF from vcf to inn keeps the loop's time constant of about 1.8 ms at 1.6 nA. inp
+returns to vss through an equal 98 pF, because the balancing sources feed both inputs alike and
+only equal capacitors keep their current off vcf. Those sources can only source current, so
+only sinks (the multiplier and the clamps) may reach inp. The amplifier has 93 to 97 deg of
+margin in place and the input common-mode loop 87 to 88 deg at every corner, and vcf carries
+2.4 to 3.1 mV peak to peak near lock (integrator bench).
+
+The slave low-pass's 200 pF now returns to vcg instead of vss. The MRCs inject the same
+even-order charge into their vcfs and vcg gates, and only vcfs - vcg tunes the slave, so tying
+the two nodes together at twice the tone holds that ripple at 0.02 to 0.04 % of dV in the
+integrator bench, against 0.11 % with the capacitor on vss and vcg at 200 kOhm.
 
 Whole-channel simulation time
 -----------------------------
 
 One tune run of 28 ms took 24 CPU-minutes at tt against a budget of 4. Most steps sit at the
-2.5 us step limit, yet each needs 6 to 9 Newton iterations; with the shifter, limiters and
+2.5 us step limit, yet each needed 6 to 9 Newton iterations; with the shifter, limiters and
 integrator removed the same circuit needed 2.5. A longer step limit raised the iteration count
 more than it cut the steps, and looser tolerances gained 10 to 15 %. The supply ramp was moved out
-of the tune bench (the startup bench covers it), which saves a minute. With the strong-inversion
-slave low-pass a run of 29 ms takes about 19 CPU-minutes (six runs side by side on 8 cores).
+of the tune bench (the startup bench covers it), which saves a minute.
+
+Parallel copies inside the op-amps and every group of MIM units are now one kit instance with
+``m`` and ``mult``, and the tune bench solves with KLU. A 29 ms run then took 10.0 CPU-minutes
+(145,700 iterations over 16,800 points, 8.7 a point), with the output stages at four units.
+
+Counting iterations in 20 us slices of the tune deck at tt (1.5 to 2.0 ms) showed where they go.
+Between limiter edges each point takes 2.0 iterations. A slice that holds an edge takes 400 to
+1,000 iterations over 40 to 60 points, because the step collapses to a few ns several times while
+the decision node regenerates and the multiplier's nanoampere nodes follow their gates. Those
+slices hold three quarters of all iterations. A 3 ms window of the same deck compared fixes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations
+     - Points
+   * - none
+     - 14,020
+     - 1,680
+   * - gear integration
+     - 18,010
+     - 2,097
+   * - 40 iterations before a step is cut (itl4)
+     - 14,020
+     - 1,680
+   * - 200 fF on each limiter's rail and inverter nodes
+     - 13,440
+     - 1,742
+   * - 18 fF on the multiplier's tail, sp and sn
+     - 8,810
+     - 1,472
+   * - both of the above
+     - 7,306
+     - 1,477
+   * - limiter nodes and 72 fF on the multiplier's tail alone
+     - 8,574
+     - 1,542
+   * - limiter nodes and 290 fF on the multiplier's tail alone
+     - 7,434
+     - 1,470
+
+Capacitance on sp and sn is not usable. Each node floats up by about 0.17 V when its pair device
+turns off and is recharged through the quad device that is on, and at quadrature both sh edges
+take that charge from the same output. The ``pd`` bench at tt gave a phase error of 1.43 deg
+(f0 offset 0.23 %) with it, against 0.065 deg with the tail capacitor alone, which only smooths
+a common-mode dip. The design keeps the limiter nodes and 290 fF on the tail.
+
+With those capacitors, the new bias cell and the op-amp changes, a 29 ms run at tt and 2 kHz took
+6.2 CPU-minutes (70,560 iterations over 14,020 points). With the step limit raised from 1/200 to
+1/100 of a reference period the same run took 4.0 CPU-minutes (58,570 iterations over 8,216
+points), and its figures moved little: f0 error +0.947 against +0.911 %, small-signal Q 4.99
+against 5.07, THD -35.26 against -35.22 dBc, lock 10.77 ms in both (tune, tt, 2 kHz, one thread
+on a shared machine). The tune bench uses 1/100. With the single-ended integrator, which has 60
+fewer kit instances than the op-amp it replaced, the run takes 3.0 CPU-minutes (43,500 iterations
+over 7,374 points).
+
+Multiplier current and reset level against K
+--------------------------------------------
+
+The multiplier's tail current followed the tuned conductance (I_pd proportional to K*dV), so the
+loop's crossover went as K and spanned 1.9:1 over the corners. It was least at ss_hot, where the
+master's dV was still rising 20 ms after release. A follower now copies vcf onto a divider to
+vcg. The divider puts 0.28 of dV on the gate of one replica stack, and the copied current puts
+0.3 of dV across both stacks, so their net current is about 0.27*K*dV^2, scaled down by the
+band's MIM units. C_I and the bands are the same MIM, so the crossover follows w0. It stays
+between 0.41 and 0.50 of w0/(2Q) at every corner, band and tone, and I_pd is 1.46 nA at 2 kHz at
+tt (bias bench).
+
+The reset level comes from two stacks with gates at vcflo and vcg that see the same drain and
+source. The stack at vcflo carries a fixed 62 nA more, so K*(vcflo - vcg) no longer depends on K.
+The level still follows the poly resistor that sets that current, and in the corners the poly and
+the MIM move together, so the release lies between 0.52 (ss_hot) and 0.94 (ff_cold) of the
+band's lowest reference rather than near 0.85 everywhere. A DC level cannot follow the absolute
+capacitance; only a level derived from a frequency could.
+
+vcg has a two-stage buffer of its own, because the shared op-amp's PMOS pair cannot take 1.1 V at
+1.62 V. It gives 0.9 to 2.4 kOhm at 2 kHz and at least 56 deg of phase margin into 300 pF at
+every corner (bias bench).
 
 Block-level failures
 --------------------
@@ -174,7 +484,7 @@ give 55 nV/rtHz. An nfet_01v8 of W = 0.42 um evaluated to NaN at ss and is no lo
 operating point needs nodesets to avoid ngspice's transient fallback.
 
 Limiter, multiplier and integrator. With 100 pF a side the loop time constant was 3.6 ms, since
-vcf is half the differential output; C_I is 49 pF a side. Clamp bleed devices of W = 0.42 um gave
+vcf was then half the differential output, so C_I became 49 pF a side. Clamp bleed devices of W = 0.42 um gave
 NaN at ss; they are 0.5 um. The low clamp leaked 245 pA after reset from a copy error; its
 threshold source now sits beside its reference. A limiter drew 7.8 uA at ff_hot through a
 crowbarring inverter; a common-source stage fixed it. The pseudo-resistor coupling sagged 80 mV
@@ -184,6 +494,32 @@ bias. The limiter offset was 2.1 mV rms; larger stage-one devices give 0.75 mV.
 Frozen-vcf Q against VCB
 ------------------------
 
-At VCQ/VCB = 1.8 the slave's Q is 5.44 at VCB = 0.20 V and 4.44 at 0.30 V at tt (biquad), because
-R2 and R_B work at different overdrives and mobility reduction moves their ratio, nine times
-larger in Q. R2's width centres Q near VCB = 0.25 V only; the fix is still open.
+At VCQ/VCB = 1.8 with R2 and R_B of unequal widths, the slave's Q was 5.44 at VCB = 0.20 V and
+4.44 at 0.30 V at tt (biquad), because R2 and R_B worked at different overdrives and mobility
+reduction moved their ratio, which Q multiplies by nine. R2 is now nine and R_B five identical
+MRC units of W = 0.42 um, each group one MRC whose kit devices carry ``m`` and ``mult``, so Q = 5 at
+VCQ = VCB, where every Q unit works at the same overdrive. The biquad bench then gives Q of 4.96
+at VCB = 0.20 V and 4.96 at 0.30 V at tt, 4.99 and 4.98 at ss_cold, and 4.88 and 4.88 at ff_hot.
+
+Op-amp loop gain at f0
+----------------------
+
+The op-amps' second stage drove the MRC load, which is F times the tuned conductance on each
+terminal, with a gain near 2, so the loop gain at f0 was near 280 and Q came out 6.7 % low at ff
+against the ideal equation. Stages A, B and G now run their output stages at four times the
+current (8 uA a side, ``drive=4``), and S keeps the unit stage. With the Q units above, Q against
+the ideal equation is -0.77 % at tt, -0.40 % at ss_cold and -2.43 % at ff_hot (biquad), for
+about 72 uA more supply current in the two biquads together (biquad bench, 121 to 193 uA at tt).
+
+Stages A and B with four output units
+-------------------------------------
+
+With the output stages raised to four units, stages A and B of both biquads crossed over near
+20 MHz with -4.4 deg of differential margin (stability, tt). Their capacitors close the loop
+with a feedback factor near one at high frequency, and the nulling resistor (about 250 kOhm)
+with the four-times larger gate of the output device made a pole near 13 MHz. Their resistor is
+now a quarter of the unit's (``zero_length=62.5``), which gives 87 to 99 deg. Stage G kept the
+unit resistor, because a quarter took it from 77 to 49 deg, and a half put stage B at 46 deg.
+Stage S has two output units, which raised the slave's common-mode margin at ff_hot from 44.7 to
+48.6 deg. The least margins are then 49.0 deg differential and 48.6 deg common mode, both in the
+slave's stage S at ff_hot (stability, every corner).

@@ -142,3 +142,137 @@ Each was run on the shortest bench that shows it.
        lock (ss_cold from 21.6 to 15.0 ms). The crossover itself is unchanged, so ss_hot still
        settles too slowly and the crossover at ff_cold belongs to the corners' work.
      - Row ``lock_time`` at ss_hot and ``tune`` overshoot at ff_cold (open).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms after a whole sign-off run on a clean clone,
+and parts of its benches were rerun. Each case below was shown by a run or by arithmetic on the
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The slave alone, with vcfs held stiff, gives -35.6 dBc at 1 kHz and 200 mV peak
+       differential, because stage A swings 141 mV a side and the vcg devices' drain ends pinch
+       off at the peaks (Vov_lo 0.12 V).
+     - high
+     - Open. The level plan in the design notes measures the present and a proposed point at
+       every corner; neither meets THD and noise together, and automatic band selection is the
+       change named to close both.
+     - ``levels`` bench (``make levels``); row ``thd`` (open).
+   * - C2
+     - Noise follows F = 1 + 2*Vov_lo/dV and is largest at ff_cold (141 uVrms); the op-amps
+       give 40 %.
+     - high
+     - Open, with C1: the level plan gives the noise of both points and the fit that ties the
+       op-amps' share to F squared.
+     - ``noise`` bench at every corner; row ``noise`` (open).
+   * - C3
+     - The integrator op-amp's outputs sit near vcg, where its common-mode sense has no
+       headroom: at ss_hot the output common mode is 1.38 V and at ss_cold the common-mode loop
+       gain is under one, so stability is not measured at either ss corner.
+     - high
+     - See the integrator entry of the design notes.
+     - ``stability`` at every corner; ``pd`` rows ``pd_f0_offset`` and ``cm_recovery``.
+   * - C4
+     - I_pd follows K*dV, so the crossover goes as K (1.9:1 over the corners); ss_hot did not
+       settle in 24 ms, and an unsettled run printed the window's end as its lock time.
+     - high
+     - I_pd from a replica as 0.27*K*dV^2 scaled by the band's units, so the crossover stays at
+       0.41 to 0.50 of w0/(2Q); VCF_LO from a K-cancelling replica; the tune bench prints a lock
+       time only after dV has stayed within 1 % for 5 ms.
+     - ``bias`` rows ``crossover`` and ``release_level``; rows ``lock_time`` and ``function``.
+   * - C5
+     - vcg is a node of about 200 kOhm under 58 pF of MRC gates and carries 0.55 mV at twice
+       the tone.
+     - medium
+     - A two-stage buffer of its own drives vcg (0.9 to 2.4 kOhm at 2 kHz).
+     - ``bias`` rows ``vcg_impedance``, ``vcg_buffer_margin_light`` and
+       ``vcg_buffer_margin_heavy``.
+   * - C6
+     - With unequal Q-MRC widths Q follows the absolute overdrive (5.90 at ss_cold with
+       VCB = 0.20 V, 4.19 at ff_hot with 0.30 V), and the op-amps' loop gain near 280 puts Q
+       6.7 % low at ff.
+     - high
+     - R2 of nine and R_B of five identical units, Q = 5 at VCQ = VCB; output stages of A, B
+       and G at four units and S at two.
+     - ``biquad`` rows ``q_frozen``, ``q_vcb_low``, ``q_vcb_high`` and ``q_opamp_error``; row
+       ``q``.
+   * - C7
+     - The printed f0 was the ring-down's large-signal frequency, 0.3 to 0.85 % below its
+       small-signal end.
+     - medium
+     - The tune bench takes f0 and Q from the ring-down below 20 mV peak differential and
+       prints the large-signal f0 and the shift beside them.
+     - Rows ``f0_error`` and ``f0_error_mismatch``; ``tools/tune_post.py`` tests.
+   * - C8
+     - Mismatch samples were unsettled runs, and every psrr sample lost its operating point.
+     - high
+     - Unsettled runs now print no lock time and fail plainly. The split of the f0 error by
+       block and the psrr samples' operating point are open.
+     - Rows ``f0_error_mismatch`` and ``psrr_mismatch`` (open).
+   * - C9
+     - One tune run cost 19 CPU-minutes and CI 78 to 88 minutes.
+     - high
+     - Parallel kit copies as one instance with ``m`` and ``mult``, KLU in transients, and
+       capacitance on the limiters' edge nodes and the multiplier's tail, where the iterations
+       were found (design notes).
+     - ``make cpu-time``; the README gives the figure.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read against the specification and the first circuit's figures. Each case
+is arithmetic on the first circuit's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With Vov_lo at 0.28 V and a 2.5:1 fine range, F reaches 5.2 at ff_cold, and 240 pF a
+       side leaves the noise near 127 uVrms.
+     - high
+     - Confirmed by the level plan (F = 5.0 and 168 uVrms at ff_cold on the proposed point).
+       The rebuild waits for a decision on band selection.
+     - ``levels`` and ``noise`` benches at every corner.
+   * - V2
+     - The output stages cannot drive F*G: at ff_cold in band 0 stage A must source 3.1 uA
+       peak against a 2 uA pull-up.
+     - high
+     - Output stages at four units (8 uA a side) in A, B and G; the level plan measures
+       gm2/F*G of 21 to 29 today and asks for five units at the proposed point.
+     - Rows ``q_opamp_error``, ``q`` and ``power``.
+   * - V3
+     - With I_pd proportional to dV^2 the loop starts slowly from a fixed VCF_LO (about 23 ms at
+       ss_hot).
+     - medium
+     - VCF_LO from a replica in which K cancels. The release still follows the poly resistor
+       and the MIM, so it lies at 0.52 to 0.94 of the band's lowest reference.
+     - Rows ``lock_time`` and ``release_level``; the tune bench prints the overshoot at
+       ff_cold with a 1 kHz reference.
+   * - V4
+     - A differential integrator's other output runs to about 0.3 V with no reference tone,
+       out of any sense range.
+     - high
+     - See C3.
+     - ``integrator`` bench.
+   * - V5
+     - Larger capacitors and fourteen Q units add about 2200 equations.
+     - medium
+     - Each Q group is one MRC whose kit devices carry ``m`` and ``mult``, and each capacitor
+       group one MIM instance, which keeps each group's mismatch.
+     - ``make cpu-time``.

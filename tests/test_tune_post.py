@@ -10,15 +10,22 @@ POST = Path(__file__).resolve().parent.parent / "tools" / "tune_post.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def write_run(folder, fref=2000.0, q=5.0, f0=2040.0, header="time dvs dvm vout isup", log_extra=""):
-    toff, trel = 30e-3, 0.2e-3
-    times = np.arange(0, toff + 8 / fref, 1 / (fref * 200))
-    dv = np.where(times < trel, 0.1, 0.2 - 0.1 * np.exp(-(times - trel) / 2e-3))
+def ring(after, f0, q, stretch=0.0):
+    """A damped ring whose frequency rises by stretch (a share) at 200 mV, as the MRCs do."""
     sigma = math.pi * f0 / q
-    omega_d = math.sqrt((2 * math.pi * f0) ** 2 - sigma ** 2)
+    envelope = 0.2 * np.exp(-sigma * after)
+    omega_d = 2 * math.pi * f0 * math.sqrt(1 - 1 / (4 * q * q)) * (1 + stretch * envelope / 0.2)
+    step = np.diff(after, prepend=0.0)
+    return envelope * np.sin(np.cumsum(omega_d * step) + 0.5)
+
+
+def write_run(folder, fref=2000.0, q=5.0, f0=2040.0, header="time dvs dvm vout isup", log_extra="",
+              lock_tau=2e-3, periods=10, stretch=0.0):
+    toff, trel = 30e-3, 0.2e-3
+    times = np.arange(0, toff + periods / fref, 1 / (fref * 200))
+    dv = np.where(times < trel, 0.1, 0.2 - 0.1 * np.exp(-(times - trel) / lock_tau))
     after = np.clip(times - toff, 0, None)
-    tone = np.where(times < toff, 0.2 * np.sin(2 * math.pi * fref * times),
-                    0.2 * np.exp(-sigma * after) * np.sin(omega_d * after + 0.5))
+    tone = np.where(times < toff, 0.2 * np.sin(2 * math.pi * fref * times), ring(after, f0, q, stretch))
     data = np.column_stack((times, dv, dv * 1.01, tone, np.full_like(times, 150e-6)))
     np.savetxt(folder / "tune.dat", data, header=header, comments="")
     (folder / "run.log").write_text(f"fref = {fref:e}\ntoff = {toff:e}\ntrel = {trel:e}\nvdd = 1.800000e+00\n{log_extra}")
@@ -50,13 +57,56 @@ def test_far_from_reference_is_not_settled(tmp_path):
     assert figures["settled"] == 0
 
 
+def test_small_signal_f0_below_twenty_millivolts(tmp_path):
+    write_run(tmp_path, f0=2000, stretch=0.02, periods=14)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["f0_error_pct"]) < 0.3
+    assert figures["f0_shift_pct"] > 0.5
+    assert figures["f0_large_hz"] > figures["f0_hz"]
+
+
+def test_no_small_signal_ring_fails(tmp_path):
+    write_run(tmp_path, q=40, periods=8)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "f0_error_pct" not in figures
+
+
+def test_slow_lock_prints_no_lock_time(tmp_path):
+    write_run(tmp_path, lock_tau=9e-3)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["settled"] == 0
+    assert "lock_ms" not in figures
+
+
+def test_overshoot_and_ripple_known_answers(tmp_path):
+    toff, trel, fref = 30e-3, 0.2e-3, 2000.0
+    times = np.arange(0, toff + 10 / fref, 1 / (fref * 200))
+    final = 0.2
+    dv = np.where(times < 5e-3, 0.1 + 0.024 * times / 5e-3 * 5, final)
+    dv = np.where((times > 5e-3) & (times < 6e-3), 0.22, dv)
+    dv = dv + np.where(times > 20e-3, 0.001 * np.sin(2 * math.pi * 2 * fref * times), 0)
+    after = np.clip(times - toff, 0, None)
+    tone = np.where(times < toff, 0.2 * np.sin(2 * math.pi * fref * times), ring(after, 2000, 5))
+    data = np.column_stack((times, dv, dv, tone, np.full_like(times, 150e-6)))
+    np.savetxt(tmp_path / "tune.dat", data, header="time dvs dvm vout isup", comments="")
+    (tmp_path / "run.log").write_text(f"fref = {fref:e}\ntoff = {toff:e}\ntrel = {trel:e}\nvdd = 1.800000e+00\n")
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(10, rel=0.02)
+    assert figures["ripple_pct"] == pytest.approx(0.5, rel=0.05)
+
+
 def test_case_file_from_the_cases_folder(tmp_path):
     for name in ("run.log", "tune.dat"):
         (tmp_path / name).write_text((CASES / "tune_short" / name).read_text())
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["settled"] == 1
-    assert figures["f0_error_pct"] == pytest.approx(0.67, abs=0.1)
+    assert figures["f0_large_hz"] == pytest.approx(2013.4, abs=2)
+    assert figures["f0_error_pct"] == pytest.approx(0.36, abs=0.1)
     assert figures["lock_ms"] == pytest.approx(14.1, abs=0.3)
 
 

@@ -6,8 +6,9 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=30 l=30"
 BASE, BAND_A, BAND_B, BAND_C = 56, 16, 24, 32
 SHIFTER_SCALE = 4
-W_Q2 = 1.984
-W_QB = 1.94
+# Q units: R2 nine and R_B five identical units, so R_B/R2 = 1.8*VCQ/VCB and Q = 5 at VCQ = VCB
+W_Q = 0.42
+UNITS_R2, UNITS_RB = 9, 5
 W_SHIFTER = 0.805
 W_IN_MASTER = 1.537
 R_SUM = "sky130_fd_pr__res_high_po w=1 l=460"
@@ -19,7 +20,8 @@ PORTS = [f"{side}_{node}" for side in "ms" for node in STAGES] + \
 
 
 def capacitor(name, top, bottom, units):
-    return [f"xc{name}_{n} {top} {bottom} {UNIT}" for n in range(units)]
+    # one kit instance a group: m scales the capacitance, mult divides the group's mismatch
+    return [f"xc{name} {top} {bottom} {UNIT} m={units} mult={units}"]
 
 
 def switched(name, out, ground, units, enable, disable):
@@ -48,7 +50,7 @@ def biquad(side, tune):
     width = f" w={W_IN_MASTER}" if side == "m" else ""
     lines.append(f"xrin{side} {n('ip')} {n('in')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc{width}")
     lines.append(f"xr1{side} {n('a_p')} {n('a_n')} {n('xa_n')} {n('xa_p')} {tune} vcg vss mrc")
-    lines.append(f"xr2{side} {n('g_p')} {n('g_n')} {n('xa_n')} {n('xa_p')} vcq vcg vss mrc w={W_Q2}")
+    lines.append(f"xr2{side} {n('g_p')} {n('g_n')} {n('xa_n')} {n('xa_p')} vcq vcg vss mrc w={W_Q} units={UNITS_R2}")
     lines += integrating(f"a{side}p", n("a_p"), n("xa_n"))
     lines += integrating(f"a{side}n", n("a_n"), n("xa_p"))
     lines.append(f"* {'master' if side == 'm' else 'slave'}: stage b")
@@ -62,7 +64,7 @@ def biquad(side, tune):
             lines.append(f"xrs{side}{source}{sign} {n(source + '_' + sign)} {n(ground)} vss {R_SUM}")
     lines.append(f"* {'master' if side == 'm' else 'slave'}: stage g")
     lines.append(f"xra{side} {n('s_p')} {n('s_n')} {n('xg_n')} {n('xg_p')} vcg {tune} vss mrc")
-    lines.append(f"xrb{side} {n('g_p')} {n('g_n')} {n('xg_n')} {n('xg_p')} vcb vcg vss mrc w={W_QB}")
+    lines.append(f"xrb{side} {n('g_p')} {n('g_n')} {n('xg_n')} {n('xg_p')} vcb vcg vss mrc w={W_Q} units={UNITS_RB}")
     return lines
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Shares of the slave's output noise by device group, from the integrated noise that ngspice printed."""
+import math
 import os
 import re
 import sys
@@ -12,25 +13,37 @@ GROUPS = (
     ("opamps", re.compile(r"^x(slave|master)\.")),
     ("bias", re.compile(r"^xbias\.")),
 )
-LINE = re.compile(r"^\s*onoise_total(?:[._]([a-z])\.(\S+?))?\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# a device inside a subcircuit is named KIND.PATH, one at the top level by its own name
+DEVICE = re.compile(r"^onoise_total[._](?:[a-z]\.)?(\S+)$")
 PARTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(1overf|thermal)$")
 
 
 def shares(text):
     total, groups, other = None, {name: 0.0 for name, _ in GROUPS}, 0.0
     for line in text.split("\n"):
+        if not line.strip():
+            continue
         match = LINE.match(line)
         if not match:
-            continue
-        kind, path, value = match.group(1), match.group(2), float(match.group(3))
-        if path is None:
+            raise ValueError(f"unparsed line in the noise report: {line.strip()!r}")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        if name == "onoise_total":
+            if total is not None:
+                raise ValueError("the noise report gives onoise_total twice")
             total = value
             continue
-        if PARTS.search(path) or (kind == "r" and not re.search(r"\.r\w+$", path)):
+        device = DEVICE.match(name)
+        if not device:
             continue
-        for name, pattern in GROUPS:
+        path = device.group(1)
+        if PARTS.search(path):
+            continue
+        for group, pattern in GROUPS:
             if pattern.search(path):
-                groups[name] += value
+                groups[group] += value
                 break
         else:
             other += value

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Loop gain of every op-amp in place, by Middlebrook's double injection at its two outputs.
+"""Loop gain of every op-amp in place, by Middlebrook's double injection at its outputs.
 
-For each ota instance reachable from the bench's top, the subcircuits on the path to it are
+For each op-amp instance reachable from the bench's top, the subcircuits on the path to it are
 copied, the copy of the instance drives its loads through a probe, and four ac runs give the
 differential and the common-mode loop: Tv = -vA/vB and Ti = iA/iB, with iA the current into the
-driving side and iB the current into the load, give T = (Tv*Ti - 1)/(Tv + Ti + 2).
+driving side and iB the current into the load, give T = (Tv*Ti - 1)/(Tv + Ti + 2). A single-ended
+op-amp has one loop, reported as differential, and no common-mode loop at its output.
 """
 import argparse
 import math
@@ -16,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-OPAMP = "ota"
+# op-amp cells and their output ports, which follow inp and inn
+OPAMPS = {"ota": ("p", "n"), "integrator_amplifier": ("p",)}
 SWEEP = "ac dec 20 10 1g"
 
 
@@ -61,7 +63,7 @@ def opamp_paths(cells, lines, owner=None, prefix=()):
     paths = []
     for index, line in enumerate(lines):
         cell = instance_cell(line)
-        if cell == OPAMP:
+        if cell in OPAMPS:
             paths.append(prefix + ((owner, index),))
         elif cell in cells:
             paths += opamp_paths(cells, cells[cell][1:], cell, prefix + ((owner, index),))
@@ -198,16 +200,23 @@ def main():
     corner = "\n".join(line for line in header.split("\n") if line.lower().startswith(".param"))
     results = []
     for number, path in enumerate(paths):
-        label, cell_text, top = probed_path(cells, kept, path)
+        label, cell_text, top, sides = probed_path(cells, kept, path)
         deck = "\n".join(["* stability probe " + label, header, *cell_text, *top, corner])
         outer = ".".join(label.split(".")[:-1])
-        gains = loop_gain(deck, folder, f"probe{number}", {"dm": (outer, {"p": 1, "n": -1}), "cm": (outer, {"p": 1, "n": 1})})
+        probes = {"dm": (outer, dict(zip(sides, (1, -1))))}
+        if len(sides) == 2:
+            probes["cm"] = (outer, {side: 1 for side in sides})
+        gains = loop_gain(deck, folder, f"probe{number}", probes)
         dm = phase_margin(*gains["dm"])
-        cm = phase_margin(*gains["cm"])
+        cm = phase_margin(*gains["cm"]) if "cm" in gains else None
         results.append((label, dm, cm))
-        print(f"* {label}: differential {dm[0]:.1f} deg at {dm[1]:.3g} Hz, common mode {cm[0]:.1f} deg at {cm[1]:.3g} Hz")
+        common = f"common mode {cm[0]:.1f} deg at {cm[1]:.3g} Hz" if cm else "single-ended, no common-mode loop"
+        print(f"* {label}: differential {dm[0]:.1f} deg at {dm[1]:.3g} Hz, {common}")
     worst_dm = min(results, key=lambda r: r[1][0])
-    worst_cm = min(results, key=lambda r: r[2][0])
+    with_cm = [r for r in results if r[2]]
+    if not with_cm:
+        raise StabilityError("no fully differential op-amp is reachable, so there is no common-mode margin")
+    worst_cm = min(with_cm, key=lambda r: r[2][0])
     print(f"* least differential margin: {worst_dm[0]}; least common-mode margin: {worst_cm[0]}")
     print(f"pm_min_deg = {worst_dm[1][0]:.4g}")
     print(f"cm_pm_min_deg = {worst_cm[2][0]:.4g}")
@@ -236,14 +245,22 @@ def split_control_net(body, net, load):
     return out
 
 
+def with_ports(header, added):
+    """A .subckt line with ports added after the last port, ahead of any parameters."""
+    words = header.split()
+    first_parameter = next((i for i, w in enumerate(words) if "=" in w), len(words))
+    return " ".join(words[:first_parameter] + added + words[first_parameter:])
+
+
 def probed_path(cells, top_lines, owners):
-    """Copies of each subcircuit on the path (owner, index) down to the ota, with a probe at its
-    outputs. Inside the copy of the ota, gates and controlled-source inputs at its outputs move to
-    two added ports wired to the load side, so the probe breaks its common-mode sense too."""
+    """Copies of each subcircuit on the path (owner, index) down to the op-amp, with a probe at
+    its outputs, and the probe's sides. Inside the copy of the op-amp, gates and controlled-source
+    inputs at its outputs move to added ports wired to the load side, so the probe breaks its
+    common-mode sense too."""
     suffix = "__probe"
     cells = {name: list(body) for name, body in cells.items()}
     top = list(top_lines)
-    names = []
+    names, sides = [], ()
     for depth, (owner, index) in enumerate(owners):
         lines = top if owner is None else cells[owner + suffix]
         offset = 0 if owner is None else 1
@@ -253,26 +270,28 @@ def probed_path(cells, top_lines, owners):
         words = line.split()
         copy = cell + suffix
         body = cells[cell][1:-1]
-        if cell == OPAMP:
-            outp, outn = words[3], words[4]
-            words[3], words[4] = "probe_ap", "probe_an"
-            words[-1:-1] = [outp, outn]
-            probe = probe_lines("p", "probe_ap", outp) + probe_lines("n", "probe_an", outn)
+        if cell in OPAMPS:
+            sides = OPAMPS[cell]
+            outputs = words[3:3 + len(sides)]
+            words[3:3 + len(sides)] = [f"probe_a{side}" for side in sides]
+            named = max(i for i, w in enumerate(words) if w.lower() == cell)
+            words[named:named] = outputs
+            probe = [line for side, net in zip(sides, outputs) for line in probe_lines(side, f"probe_a{side}", net)]
             if owner is None:
                 lines += probe
             else:
                 lines[-1:-1] = probe
             ports = cells[cell][0].split()
-            for port, sense in ((ports[4], "sense_p"), (ports[5], "sense_n")):
-                body = split_control_net(body, port, sense)
-            header = cells[cell][0] + " sense_p sense_n"
+            for side, port in zip(sides, ports[4:4 + len(sides)]):
+                body = split_control_net(body, port, f"sense_{side}")
+            header = with_ports(cells[cell][0], [f"sense_{side}" for side in sides])
         else:
             header = cells[cell][0]
         cells[copy] = [re.sub(rf"(?i)^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{copy}", header)] + body + [".ends"]
         position = max(i for i, w in enumerate(words) if w.lower() == cell)
         words[position] = copy
         lines[index + offset] = " ".join(words)
-    return ".".join(names), [line for body in cells.values() for line in body], top
+    return ".".join(names), [line for body in cells.values() for line in body], top, sides
 
 
 if __name__ == "__main__":

@@ -11,7 +11,10 @@ every capacitor is a unit of cap_mim_m3_1. The filter is the modified transimped
 Q-enhancement biquad of *Design and Implementation of an MRC-C Filter with On-Chip Automatic
 Tuning* (section 2), so that
 
-    f0 = 1/(2*pi*R1*C) = K*(V(vcf) - V(vcg))/(2*pi*C),    Q = 1/(2 - VCQ/VCB).
+    f0 = 1/(2*pi*R1*C) = K*(V(vcf) - V(vcg))/(2*pi*C),    Q = 1/(2 - R_B/R2) = 1/(2 - 1.8*VCQ/VCB),
+
+because R2 is nine and R_B five identical MRC units: Q = 5 at VCQ = VCB, where every Q unit
+works at the same overdrive.
 
 ```
  refp/refn ──┬──────────► master biquad ──► shifter ──► SH limiter ───────────┐ drains
@@ -70,9 +73,11 @@ The channel has no logic of its own, so it has no logic bench, flow or logic fau
 of the core, the SystemVerilog model and the datasheet are not built yet (`signoff/pending`).
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. One tune run of 29 ms at 2 kHz takes
-about 19 CPU-minutes on one ngspice thread, nearly five times the plan's budget of 4, so a whole
-CI run takes more than an hour on 8 cores.
+configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs one tune run of
+29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 3.0 CPU-minutes
+(43,500 Newton iterations over 7,374 points) on the schematic, on a machine shared with other
+runs, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
+benches at every corner, and `make results` writes the results table from the last sign-off run.
 
 ## Pins
 
@@ -82,8 +87,8 @@ CI run takes more than an hour on 8 cores.
 | inp, inn | input | audio input, common mode at vcm, source 1 kOhm a side |
 | outp, outn | output | slave band-pass output, load 2 pF a side |
 | refp, refn | input | reference tone, 30 mV peak differential (20 to 40 mV), common mode at vcm, source 10 kOhm a side |
-| vcq, vcb | input | Q control, each measured from vcg; Q = 5 at VCQ/VCB = 1.8 with VCB from 0.20 to 0.30 V |
-| vcg | output | MRC gate reference, high impedance |
+| vcq, vcb | input | Q control, each measured from vcg; Q = 1/(2 - 1.8*VCQ/VCB), so Q = 5 at VCQ = VCB, with VCB from 0.20 to 0.30 V |
+| vcg | output | MRC gate reference, from its own buffer (0.9 to 2.4 kOhm at 2 kHz) |
 | vcm | output | signal common mode, 0.40 V |
 | band1, band0 | input | coarse range, CMOS levels |
 | rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after power-up |
