@@ -53,8 +53,10 @@ Rows that are not met stand in `signoff/pending` with their best figures.
 ![Lock at tt](doc/lock_transient.png)
 
 The plot shows dV at the master and at the slave while the loop locks to a 2 kHz reference at tt
-(tune bench, schematic), drawn by `tools/plot_lock.py` from that run's waveforms. The slave follows
-through its low-pass; the 4 kHz ripple is the slave's own signal coupling into vcfs.
+(tune bench, schematic, the run that `make cpu-time` measures), drawn by `tools/plot_lock.py`
+from that run's waveforms. The slave follows through its low-pass. The 4 kHz ripple on the master
+is the multiplier's output at twice the reference; the low-pass's capacitor returns to vcg, so
+little of it reaches vcfs - vcg.
 
 ## Running it
 
