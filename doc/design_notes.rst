@@ -523,3 +523,25 @@ unit resistor, because a quarter took it from 77 to 49 deg, and a half put stage
 Stage S has two output units, which raised the slave's common-mode margin at ff_hot from 44.7 to
 48.6 deg. The least margins are then 49.0 deg differential and 48.6 deg common mode, both in the
 slave's stage S at ff_hot (stability, every corner).
+
+Mismatch samples that do not lock
+---------------------------------
+
+With the reset-level replica and the dV^2 multiplier current, two of five mismatch samples at tt
+failed (tune, seeds 3 and 4, 1 kHz). During reset their dV sat at -20 mV and -321 mV instead of
+about +112 mV, so the reset level itself broke under mismatch. After release sample 3 stayed
+at 52 mV (f0 -69 %) and sample 4 at 141 mV (f0 -12 %, and -34 % at 3 kHz). At such a dV the
+multiplier current, which falls as dV^2, is 0.07 to 0.5 nA, and offsets at the integrator's
+inputs hold the loop still. The other three samples ended within -4.0 to +2.3 % at 1 kHz. The
+reset loop's offset budget and a floor under the multiplier current are the next steps; the
+fix is open.
+
+The integrator bench with five mismatch samples at tt shows the same weakness in the integrator
+alone. With no tone, vcf ended 400 to 520 mV short of VCF_HI in three samples and 306 to 358 mV
+above VCF_LO in two, so offsets larger than the bench's deliberate 1 nA reach the integrator's
+inputs. In samples 1 and 4 the input common mode fell more than 0.5 V below vci, and reset left
+vcf 630 to 640 mV below VCF_LO. Only sample 3 met every figure. The clamps' mirrors are small
+pfet_01v8_lvt devices in weak inversion (2 um2, about 20 % of current per 7.7 mV of threshold),
+and a clamp that sinks more than the common-mode loop's 30 nA can balance would pull the inputs
+down in this way. That cause is suspected and not yet shown. The rows
+``integrator_no_tone_mismatch`` and ``integrator_input_cm_mismatch`` hold the case.

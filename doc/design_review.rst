@@ -180,8 +180,11 @@ netlist.
        headroom: at ss_hot the output common mode is 1.38 V and at ss_cold the common-mode loop
        gain is under one, so stability is not measured at either ss corner.
      - high
-     - See the integrator entry of the design notes.
-     - ``stability`` at every corner; ``pd`` rows ``pd_f0_offset`` and ``cm_recovery``.
+     - A single-ended integrator with an amplifier of its own, whose one output is vcf; its
+       inputs stay at vci. Both stability rows are met at every corner. Under mismatch the
+       integrator is not yet robust (open).
+     - ``stability`` at every corner; ``pd`` rows ``pd_f0_offset`` and ``cm_recovery``;
+       ``integrator`` rows, with two mismatch rows (open).
    * - C4
      - I_pd follows K*dV, so the crossover goes as K (1.9:1 over the corners); ss_hot did not
        settle in 24 ms, and an unsettled run printed the window's end as its lock time.
@@ -216,8 +219,9 @@ netlist.
    * - C8
      - Mismatch samples were unsettled runs, and every psrr sample lost its operating point.
      - high
-     - Unsettled runs now print no lock time and fail plainly. The split of the f0 error by
-       block and the psrr samples' operating point are open.
+     - Unsettled runs now print no lock time and fail plainly. Two of five samples of this
+       revision do not lock, the split of the f0 error by block and the psrr samples' operating
+       point are open.
      - Rows ``f0_error_mismatch`` and ``psrr_mismatch`` (open).
    * - C9
      - One tune run cost 19 CPU-minutes and CI 78 to 88 minutes.
@@ -268,8 +272,9 @@ is arithmetic on the first circuit's values.
      - A differential integrator's other output runs to about 0.3 V with no reference tone,
        out of any sense range.
      - high
-     - See C3.
-     - ``integrator`` bench.
+     - The single-ended integrator of C3. The relock after a lost tone (``make dropout``) is
+       not built.
+     - ``integrator`` rows ``integrator_no_tone_high`` and ``integrator_no_tone_low``.
    * - V5
      - Larger capacitors and fourteen Q units add about 2200 equations.
      - medium

@@ -1,10 +1,10 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_run import run_post
 
 HERE = Path(__file__).resolve().parent
 POST = HERE.parent / "tools" / "biquad_post.py"
@@ -53,9 +53,7 @@ def write_run(folder, q=Q, vcb_q=VCB_Q):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_run(tmp_path):

@@ -1,8 +1,9 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from post_run import run_post
 
 HERE = Path(__file__).resolve().parent
 POST = HERE.parent / "tools" / "levels_post.py"
@@ -11,9 +12,7 @@ import levels_case  # noqa: E402
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_levels(tmp_path):

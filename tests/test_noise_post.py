@@ -10,12 +10,12 @@ REPORT = (HERE / "cases" / "noise" / "noise_parts.txt").read_text()
 sys.path.insert(0, str(HERE.parent / "tools"))
 import noise_post  # noqa: E402
 
+from post_run import run_post
+
 
 def run(folder, text):
     (folder / "noise_parts.txt").write_text(text)
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_shares(tmp_path):

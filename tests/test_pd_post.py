@@ -1,10 +1,10 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_run import run_post
 
 POST = Path(__file__).resolve().parent.parent / "tools" / "pd_post.py"
 PERIOD = 5e-4
@@ -33,9 +33,7 @@ def run(folder, measures=MEASURES, text=None, slopes=(1e-3, -3e-3)):
     (folder / "pd_measures.txt").write_text(text)
     if slopes:
         write_vcf(folder / "pd_vcf.dat", *slopes)
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_run(tmp_path):

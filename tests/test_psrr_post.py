@@ -1,10 +1,11 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_run import run_post
 
 POST = Path(__file__).resolve().parent.parent / "tools" / "psrr_post.py"
 
@@ -20,9 +21,7 @@ def write_run(folder, peak=1998.39, worst_db=-202.0, at=1995.0):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_run(tmp_path):

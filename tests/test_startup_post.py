@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from post_run import run_post
+
 POST = Path(__file__).resolve().parent.parent / "tools" / "startup_post.py"
 MEASURES = {"iref_fast": 1.0e-06, "iref_slow": 1.0e-06, "iref_forced": 1.0e-06, "idd_forced": 1.0e-05, "ipd_forced": 1.6e-09}
 
@@ -12,9 +14,7 @@ def run(folder, measures=MEASURES, text=None):
     if text is None:
         text = "".join(f"{name} = {value:.10e}\n" for name, value in measures.items())
     (folder / "startup_measures.txt").write_text(text)
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_measures(tmp_path):

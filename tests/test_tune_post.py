@@ -1,10 +1,10 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_run import run_post
 
 POST = Path(__file__).resolve().parent.parent / "tools" / "tune_post.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -32,9 +32,7 @@ def write_run(folder, fref=2000.0, q=5.0, f0=2040.0, header="time dvs dvm vout i
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}
+    return run_post(POST, folder)
 
 
 def test_known_run(tmp_path):

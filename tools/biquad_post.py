@@ -9,29 +9,21 @@ from pathlib import Path
 
 import numpy as np
 
+from bench_files import BenchFileError, read_frequency_table
+
 TUNING = ("lo", "mid", "hi")
 VCB = ("lo", "hi")
 UNITS = 72
 PROBES = ("v(drive_p)", "v(drive_n)", "i(vr1_p)", "i(vr1_n)", "i(vr2_p)", "i(vr2_n)", "i(vrb_p)", "i(vrb_n)", "i(vsup)")
 
-
-class PostError(ValueError):
-    pass
+PostError = BenchFileError
 
 
 def read_response(path):
     """Frequency, the slave's differential output and the unit capacitor's current, from wrdata."""
-    lines = Path(path).read_text().split("\n")
-    if not lines or not lines[0].split() or lines[0].split()[0] != "frequency":
-        raise PostError(f"{path} does not start with a frequency column")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise PostError(f"{path}: {error}") from None
-    if data.shape[1] != 5 or data.shape[0] < 10:
-        raise PostError(f"{path} holds too few rows or not two complex columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise PostError(f"{path} holds values that are not finite, or frequencies that do not rise")
+    data = read_frequency_table(path, 5)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PostError(f"{path} holds frequencies that do not rise")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 

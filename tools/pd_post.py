@@ -4,11 +4,12 @@ vcf's slopes (pd_vcf.dat), the f0 offset that it causes, and the currents and co
 recovery (pd_measures.txt)."""
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from bench_files import BenchFileError, read_figures
 
 MEASURES = ("ipd_0deg", "ipd_180deg", "cm_back", "supply_current", "period", "kick")
 # vcf is read a whole period apart, so that its ripple cancels
@@ -18,26 +19,11 @@ PERIODS_80 = (8, 9)
 PHASE_SLOPE = 11
 
 
-class PostError(ValueError):
-    pass
+PostError = BenchFileError
 
 
 def read_measures(path):
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PostError(f"{path}: {line.strip()!r} is not a number") from None
-        elif line.strip():
-            raise PostError(f"{path}: unexpected line {line.strip()!r}")
-    if missing := [name for name in MEASURES if name not in found]:
-        raise PostError(f"{path} gives no {' '.join(missing)}")
-    if not all(map(math.isfinite, found.values())):
-        raise PostError(f"{path} holds a value that is not finite")
-    return found
+    return read_figures(path, MEASURES)
 
 
 def read_vcf(path):

@@ -3,53 +3,31 @@
 wrote (psrr_supply.dat), once the search has put the slave's peak at 2 kHz (psrr_measures.txt)."""
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from bench_files import BenchFileError, read_figures, read_frequency_table
 
 MEASURES = ("peak_hz", "v(vcf)", "v(vcg)")
 TARGET_HZ = 2000
 TOLERANCE_HZ = 20
 
 
-class PostError(ValueError):
-    pass
+PostError = BenchFileError
 
 
 def read_measures(path, log=""):
     if not Path(path).exists():
         said = [line.strip() for line in log.split("\n") if line.startswith("psrr:")]
         raise PostError(f"the deck wrote no {Path(path).name}" + (f" ({'; '.join(said)})" if said else ""))
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PostError(f"{path}: {line.strip()!r} is not a number") from None
-        elif line.strip():
-            raise PostError(f"{path}: unexpected line {line.strip()!r}")
-    if missing := [name for name in MEASURES if name not in found]:
-        raise PostError(f"{path} gives no {' '.join(missing)}")
-    if not all(map(math.isfinite, found.values())):
-        raise PostError(f"{path} holds a value that is not finite")
-    return found
+    return read_figures(path, MEASURES)
 
 
 def read_sweep(path):
     """Frequency and the differential output for 1 V of supply ripple, from wrdata."""
-    lines = Path(path).read_text().split("\n")
-    if not lines or not lines[0].split() or lines[0].split()[0] != "frequency":
-        raise PostError(f"{path} does not start with a frequency column")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise PostError(f"{path}: {error}") from None
-    if data.shape[1] != 3 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise PostError(f"{path} holds too few rows, not one complex column, or values that are not finite")
+    data = read_frequency_table(path, 3)
     response = np.abs(data[:, 1] + 1j * data[:, 2])
     if np.any(response <= 0):
         raise PostError(f"{path} holds an output of zero, which has no level in dB")

@@ -1,35 +1,19 @@
 #!/usr/bin/env python3
 """Figures of the startup bench from the measures that its deck wrote (startup_measures.txt): the
 reference current after each supply ramp against its forced start, and the worse of the two."""
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
+from bench_files import BenchFileError, read_figures
+
 MEASURES = ("iref_fast", "iref_slow", "iref_forced", "idd_forced", "ipd_forced")
 
-
-class PostError(ValueError):
-    pass
+PostError = BenchFileError
 
 
 def read_measures(path):
-    found = {}
-    for line in Path(path).read_text().split("\n"):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PostError(f"{path}: {line.strip()!r} is not a number") from None
-        elif line.strip():
-            raise PostError(f"{path}: unexpected line {line.strip()!r}")
-    if missing := [name for name in MEASURES if name not in found]:
-        raise PostError(f"{path} gives no {' '.join(missing)}")
-    if not all(map(math.isfinite, found.values())):
-        raise PostError(f"{path} holds a value that is not finite")
-    return found
+    return read_figures(path, MEASURES)
 
 
 def figures(measures):

@@ -1,0 +1,9 @@
+import subprocess
+import sys
+
+
+def run_post(script, folder):
+    """Exit status and the name = value figures that a bench's post script prints for folder."""
+    done = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done.returncode, {name: float(value) for name, value in figures.items()}

@@ -1,0 +1,45 @@
+"""Readers for what the benches' decks write: name = value lists and wrdata tables."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class BenchFileError(ValueError):
+    pass
+
+
+def read_figures(path, names):
+    """Every name = value line of path as a float; each of names must be there, nothing else may."""
+    found = {}
+    for line in Path(path).read_text().split("\n"):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchFileError(f"{path}: {line.strip()!r} is not a number") from None
+        elif line.strip():
+            raise BenchFileError(f"{path}: unexpected line {line.strip()!r}")
+    if missing := [name for name in names if name not in found]:
+        raise BenchFileError(f"{path} gives no {' '.join(missing)}")
+    if not all(map(math.isfinite, found.values())):
+        raise BenchFileError(f"{path} holds a value that is not finite")
+    return found
+
+
+def read_frequency_table(path, columns, least_rows=10):
+    """A wrdata table of an ac run: a frequency column then the columns given, with a header."""
+    lines = Path(path).read_text().split("\n")
+    if not lines or not lines[0].split() or lines[0].split()[0] != "frequency":
+        raise BenchFileError(f"{path} does not start with a frequency column")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchFileError(f"{path}: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < least_rows:
+        raise BenchFileError(f"{path} holds too few rows or not {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchFileError(f"{path} holds values that are not finite")
+    return data

@@ -28,27 +28,46 @@ works at the same overdrive.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), from a whole
-`signoff run` of the configuration on a clean clone, at the bench and corner named beside it.
-Rows that are not met stand in `signoff/pending` with their best figures.
+Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the whole
+`signoff run` of `.ci/run` on a clean clone, which took 27 minutes on 8 cores. The table is
+written by `make results` (`tools/results_table.py`) from that run's `spec/table.md` and
+`spec/values.csv`; "worst" is the row's worst value as signoff reports it, at the corner and
+reference named beside it. Rows that are not met stand in `signoff/pending` with their best figures.
 
-| figure | limit | result | run |
-|---|---|---|---|
-| lock to a 2 kHz reference (settled) | 1 | 1 at tt, ss_cold, ff_hot, ff_cold; 0 at ss_hot | tune, 2 kHz, five corners |
-| slave f0 against the reference | within 3 % | +0.53 % at tt; -1.72 to +0.96 % at every corner and reference | tune, 1, 2 and 3 kHz |
-| slave f0 over mismatch, 3 sigma | within 3 % | -4.8 to +5.0 % at 1 kHz, -2.7 to +3.4 % at 3 kHz | tune, tt, five samples |
-| lock time (dV at the slave within 1 %) | 20 ms | 11.3 ms at tt; 5.5 to 15.0 ms at the other corners, 24.0 ms at ss_hot | tune, 2 kHz |
-| Q when tuned | 4.5 to 5.5 | 5.05 at tt; 4.56 to 5.49 at every corner and reference | tune, 1, 2 and 3 kHz |
-| THD at 200 mV peak differential | -45 dBc | -35.4 dBc at tt; -31.4 to -39.1 dBc at the corners | tune, 1 kHz |
-| supply power | 480 uW | 282 uW at tt | tune, 2 kHz, tt |
-| output noise, 100 Hz to 20 kHz | 120 uVrms | 123.5 uVrms at tt, 112.1 to 141.1 uVrms at the corners (op-amps 40 %) | noise, five corners |
-| least loop phase margin, differential | 45 deg | 51.3 deg at tt, 46.7 deg at ff_hot (slave stage S); not measured at ss | stability |
-| least loop phase margin, common mode | 45 deg | 46.9 deg at tt; 44.7 deg at ff_hot (slave stage S); not measured at ss | stability |
-| reference current after a supply ramp | +-5 % | within 0.001 % at every corner | startup, five corners |
-| phase detector's DC phase error | | 0.10 deg at tt (f0 offset 0.016 %), at most 0.12 deg | pd, five corners |
-| integrator input common mode after a 0.3 V step | 5 ms | 0.62 ms at tt, 0.48 to 0.86 ms | pd, five corners |
-| Q with vcf frozen mid-range | 4.5 to 5.5 | 4.91 at tt, 4.55 to 5.19 at the corners; against the ideal equation -3.0 % at tt | biquad |
-| differential PSRR | 50 dB | 201 to 209 dB at the corners, which only shows a symmetric schematic; mismatch samples give no figure yet | psrr |
+| row | limit | worst | at | bench | netlist | status |
+|---|---|---|---|---|---|---|
+| whole circuit locks at a 2 kHz reference, typical corner | at least 1 | 1 | tt fref=2000 | tune | schematic | met |
+| whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_hot fref=2000 | tune | schematic | missed |
+| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | 1.8188 % | ss_cold fref=1000 | tune | schematic | met |
+| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % |  |  | tune |  | not measured |
+| VCF within 1% of its final value, from release at the low rail | at most 20 ms |  |  | tune |  | not measured |
+| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.1116 | ss_cold fref=3000 | tune | schematic | met |
+| differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 206.93 dB | ss_hot | psrr | schematic | met |
+| differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB |  |  | psrr |  | not measured |
+| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.806 dBc | ss_hot fref=1000 | tune | schematic | missed |
+| output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 148.12 uVrms | ff_cold | noise | schematic | missed |
+| supply power while locked at 2 kHz | at most 480 uW | 409.63 uW | tt fref=2000 | tune | schematic | met |
+| least differential loop phase margin over every op-amp in its place | at least 45 deg | 48.95 deg | ff_hot | stability | schematic | met |
+| least common-mode loop phase margin over every op-amp in its place | at least 45 deg | 48.58 deg | ff_hot | stability | schematic | met |
+| reference current after a supply ramp, against its settled value | at least -5, at most 5 % | -3.3962e-05 % | ss_hot | startup | schematic | met |
+| model's tuned centre frequency against the transistors', at a 2 kHz reference | at least -2, at most 2 % |  |  | model |  | not measured |
+| worst slave centre-frequency error over the model's full-range lock sweep | at least -3, at most 3 % |  |  | model |  | not measured |
+| dynamic range from the model | at least 64 dB |  |  | model |  | not measured (stretch) |
+| slave Q against the ideal equation's Q from the MRC conductances, vcf mid-range: finite op-amp gain | at least -4, at most 4 % | -1.9342 % | ff_hot | biquad | schematic | met |
+| f0 offset caused by the phase detector's and integrator's DC phase error | at least -0.5, at most 0.5 % | -0.067242 % | ff_hot | pd | schematic | met |
+| slave Q with vcf frozen mid-range, VCQ = VCB = 0.25 V | at least 4.5, at most 5.5 | 4.9033 | ff_hot | biquad | schematic | met |
+| loop crossover over w0/(2Q) at 1, 2 and 3 kHz, from the bias cell's multiplier current, K and dV, with the multiplier's triangle gain | at most 0.5 | 0.49786 | ff_hot | bias | schematic | met |
+| f0 at VCF_LO over the band's lowest reference, worst band | at most 0.95 | 0.94151 | ff_cold | bias | schematic | met |
+| vcg output impedance at 2 kHz with 272 pF of gates | at most 5000 Ohm | 2384.3 Ohm | ss_hot | bias | schematic | met |
+| vcg buffer loop phase margin into 50 pF | at least 45 deg | 82.149 deg | ff_cold | bias | schematic | met |
+| vcg buffer loop phase margin into 300 pF | at least 45 deg | 56.613 deg | ff_cold | bias | schematic | met |
+| vcf against VCF_HI with no reference tone and the multiplier's offset pulling up | at least -25, at most 25 mV | 12.399 mV | ss_hot | integrator | schematic | met |
+| vcf against VCF_LO with no reference tone and the multiplier's offset pulling down | at least -25, at most 25 mV | -13.511 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode above vci, worst over vcf's whole range | at most 25 mV | 6.4454 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.441 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7425 ms | ss_hot | pd | schematic | met |
+| slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9065 | ff_hot | biquad | schematic | met |
+| slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9003 | ff_hot | biquad | schematic | met |
 
 ![Lock at tt](doc/lock_transient.png)
 
