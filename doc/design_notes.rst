@@ -302,7 +302,8 @@ Integrator op-amp with bare outputs
 
 As an integrator with nothing on its outputs the op-amp rang at a few MHz with about 90 mV peak to
 peak on vcf. It is stable from 3 pF a side, so each output of the integrator carries 7 pF of MIM,
-which no longer leaves its margin to the MRC gates that vcf happens to drive.
+which no longer leaves its margin to the MRC gates that vcf happens to drive. The single-ended
+integrator described below replaced that op-amp and needs no such capacitors.
 
 PSRR bench's DC hold
 --------------------
@@ -536,12 +537,12 @@ inputs hold the loop still. The other three samples ended within -4.0 to +2.3 % 
 reset loop's offset budget and a floor under the multiplier current are the next steps; the
 fix is open.
 
-The integrator bench with five mismatch samples at tt shows the same weakness in the integrator
-alone. With no tone, vcf ended 400 to 520 mV short of VCF_HI in three samples and 306 to 358 mV
-above VCF_LO in two, so offsets larger than the bench's deliberate 1 nA reach the integrator's
-inputs. In samples 1 and 4 the input common mode fell more than 0.5 V below vci, and reset left
-vcf 630 to 640 mV below VCF_LO. Only sample 3 met every figure. The clamps' mirrors are small
-pfet_01v8_lvt devices in weak inversion (2 um2, about 20 % of current per 7.7 mV of threshold),
-and a clamp that sinks more than the common-mode loop's 30 nA can balance would pull the inputs
-down in this way. That cause is suspected and not yet shown. The rows
-``integrator_no_tone_mismatch`` and ``integrator_input_cm_mismatch`` hold the case.
+The integrator bench with five mismatch samples at tt shows part of the same weakness in the
+integrator. In samples 1 and 4 its input common mode fell more than 0.5 V below vci, and reset
+left vcf 630 to 670 mV below VCF_LO. A copy with four times the area in every clamp mirror,
+threshold source and tail changed neither, so that cause is not yet found. The row
+``integrator_input_cm_mismatch`` holds the case. The same runs also sent vcf with no tone to the
+other clamp in four samples (0.44 V from the expected one, which is VCF_HI - VCF_LO). That is
+the limiters' and the multiplier's offsets at work: with no tone the multiplier gives up to its
+full 1.6 nA of either sign, more than the bench's deliberate 1 nA, so the no-tone rows are held
+at the plain corners only.

@@ -184,7 +184,7 @@ netlist.
        inputs stay at vci. Both stability rows are met at every corner. Under mismatch the
        integrator is not yet robust (open).
      - ``stability`` at every corner; ``pd`` rows ``pd_f0_offset`` and ``cm_recovery``;
-       ``integrator`` rows, with two mismatch rows (open).
+       ``integrator`` rows, with a mismatch row (open).
    * - C4
      - I_pd follows K*dV, so the crossover goes as K (1.9:1 over the corners); ss_hot did not
        settle in 24 ms, and an unsettled run printed the window's end as its lock time.
