@@ -29,7 +29,7 @@ works at the same overdrive.
 ## Results
 
 Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the whole
-`signoff run` of `.ci/run` on a clean clone, which took 27 minutes on 8 cores. The table is
+`signoff run` of `.ci/run` on a clean clone, which took 28 minutes on 8 cores. The table is
 written by `make results` (`tools/results_table.py`) from that run's `spec/table.md` and
 `spec/values.csv`; "worst" is the row's worst value as signoff reports it, at the corner and
 reference named beside it. Rows that are not met stand in `signoff/pending` with their best figures.
@@ -65,6 +65,7 @@ reference named beside it. Rows that are not met stand in `signoff/pending` with
 | vcf against VCF_LO with no reference tone and the multiplier's offset pulling down | at least -25, at most 25 mV | -13.511 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode above vci, worst over vcf's whole range | at most 25 mV | 6.4454 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.441 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode below vci over vcf's whole range, fixed-seed mismatch | at least -25 mV | -534.59 mV | tt sample 4 | integrator | schematic | missed |
 | integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7425 ms | ss_hot | pd | schematic | met |
 | slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9065 | ff_hot | biquad | schematic | met |
 | slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9003 | ff_hot | biquad | schematic | met |
