@@ -499,8 +499,9 @@ At VCQ/VCB = 1.8 with R2 and R_B of unequal widths, the slave's Q was 5.44 at VC
 4.44 at 0.30 V at tt (biquad), because R2 and R_B worked at different overdrives and mobility
 reduction moved their ratio, which Q multiplies by nine. R2 is now nine and R_B five identical
 MRC units of W = 0.42 um, each group one MRC whose kit devices carry ``m`` and ``mult``, so Q = 5 at
-VCQ = VCB, where every Q unit works at the same overdrive. The biquad bench then gives Q of 4.96
-at VCB = 0.20 V and 4.96 at 0.30 V at tt, 4.99 and 4.98 at ss_cold, and 4.88 and 4.88 at ff_hot.
+VCQ = VCB, where every Q unit works at the same overdrive. In the final CI run the biquad bench
+gives Q of 4.97 at VCB = 0.20 V and 4.97 at 0.30 V at tt, and 4.90 to 4.99 at both ends over the
+five corners (rows ``q_vcb_low`` and ``q_vcb_high``).
 
 Op-amp loop gain at f0
 ----------------------
@@ -508,9 +509,11 @@ Op-amp loop gain at f0
 The op-amps' second stage drove the MRC load, which is F times the tuned conductance on each
 terminal, with a gain near 2, so the loop gain at f0 was near 280 and Q came out 6.7 % low at ff
 against the ideal equation. Stages A, B and G now run their output stages at four times the
-current (8 uA a side, ``drive=4``), and S keeps the unit stage. With the Q units above, Q against
-the ideal equation is -0.77 % at tt, -0.40 % at ss_cold and -2.43 % at ff_hot (biquad), for
-about 72 uA more supply current in the two biquads together (biquad bench, 121 to 193 uA at tt).
+current (8 uA a side, ``drive=4``). With the Q units above and S still at one unit, Q against the
+ideal equation was -0.77 % at tt, -0.40 % at ss_cold and -2.43 % at ff_hot (biquad), for about
+72 uA more supply current in the two biquads together (biquad bench, 121 to 193 uA at tt). After
+the compensation change below, which also gives S two units, the final CI run gives -0.57 % at tt
+and -1.93 % at ff_hot, the worst corner (row ``q_opamp_error``).
 
 Stages A and B with four output units
 -------------------------------------
@@ -546,3 +549,17 @@ other clamp in four samples (0.44 V from the expected one, which is VCF_HI - VCF
 the limiters' and the multiplier's offsets at work: with no tone the multiplier gives up to its
 full 1.6 nA of either sign, more than the bench's deliberate 1 nA, so the no-tone rows are held
 at the plain corners only.
+
+Slower pull-in at ss_hot with the single-ended integrator
+---------------------------------------------------------
+
+With the single-ended integrator the tune bench at ss_hot and 2 kHz no longer settles within its
+window, while the same channel with the earlier differential integrator locked in 16.5 ms (tune,
+ss_hot, 2 kHz, both at the 1/100 step limit). Both start from dV = 128 mV, and at the same dV
+the multiplier's tail gate and the share of the period in which the reference and shifted
+master agree are nearly the same (0.84 and 0.86 near dV = 140 mV), yet dV rises at 0.74 of the
+earlier slope. A step
+limit of 1/200 gave the same result, and returning the slave low-pass's capacitor to vss did not
+change the ramp. With ideal currents the integrator bench gives the expected 111 pF at ss_hot, so
+the loss appears only with the multiplier's switched currents. The cause is not yet found, and
+the rows ``function`` and ``lock_time`` stay open at ss_hot.

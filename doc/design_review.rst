@@ -120,28 +120,30 @@ Each was run on the shortest bench that shows it.
        and take the input pair or the multiplier out of range after the benches end.
      - high
      - A slow common-mode loop in the integrator drives balancing PMOS sources into both inputs
-       and holds them at vci = 0.60 V; the output common mode is vcg.
+       and holds them at vci = 0.60 V. The single-ended integrator keeps that loop.
      - ``pd`` bench: recovery from an input common mode displaced by 0.3 V, row ``cm_recovery``
-       (0.5 to 0.9 ms at the five corners).
+       (1.07 to 1.74 ms at the five corners); row ``integrator_input_cm_mismatch`` under
+       mismatch (open).
    * - S2
      - R2 and R_B work at different overdrives, so mobility reduction moves their ratio and,
        nine times larger, Q; one VCQ, VCB pair can be centred but Q still moves with VCB at a
        fixed ratio.
      - high
-     - R2's width is set so that Q = 5 at VCB = 0.25 V, VCQ = 0.45 V, and the pin table limits
-       VCB to 0.20 to 0.30 V. Q still moves by about +-10 % over that range at tt, so the case
-       stays open.
-     - ``biquad`` bench, rows ``q_vcb_low`` and ``q_vcb_high`` (open: 5.90 at ss_cold and 4.19 at
-       ff_hot).
+     - First R2's width was set so that Q = 5 at VCB = 0.25 V, VCQ = 0.45 V, which left Q moving
+       by about +-10 % over VCB at tt. R2 is now nine and R_B five identical units, so Q = 5 at
+       VCQ = VCB, and the pin table limits VCB to 0.20 to 0.30 V.
+     - ``biquad`` bench, rows ``q_vcb_low`` and ``q_vcb_high`` (4.90 to 4.99 at every corner).
    * - S3
      - With the multiplier's current set by a replica of the tuned conductance, the loop's
        crossover varies as 1/dV over the corners, so a loop fast enough at ss_hot is too fast
        for the envelope pole at ff_cold, and the 20 ms lock limit is tight at ss_hot.
      - medium
-     - The slave low-pass now works in strong inversion, which took its slewing lag out of the
-       lock (ss_cold from 21.6 to 15.0 ms). The crossover itself is unchanged, so ss_hot still
-       settles too slowly and the crossover at ff_cold belongs to the corners' work.
-     - Row ``lock_time`` at ss_hot and ``tune`` overshoot at ff_cold (open).
+     - The slave low-pass works in strong inversion, which took its slewing lag out of the lock
+       (ss_cold from 21.6 to 15.0 ms). The multiplier current now follows K*dV^2, so the
+       crossover stays at 0.41 to 0.50 of w0/(2Q) at every corner (see C4). ss_hot still does
+       not settle at 2 kHz (open).
+     - ``bias`` row ``crossover``; row ``lock_time`` at ss_hot (open); ``tune`` prints the
+       overshoot at ff_cold with a 1 kHz reference.
 
 Review of the first circuit
 ---------------------------

@@ -110,7 +110,7 @@ benches at every corner, and `make results` writes the results table from the la
 | outp, outn | output | slave band-pass output, load 2 pF a side |
 | refp, refn | input | reference tone, 30 mV peak differential (20 to 40 mV), common mode at vcm, source 10 kOhm a side |
 | vcq, vcb | input | Q control, each measured from vcg; Q = 1/(2 - 1.8*VCQ/VCB), so Q = 5 at VCQ = VCB, with VCB from 0.20 to 0.30 V |
-| vcg | output | MRC gate reference, from its own buffer (0.9 to 2.4 kOhm at 2 kHz) |
+| vcg | output | MRC gate reference, from its own buffer (0.9 to 2.4 kOhm at 2 kHz over the corners, bias bench, schematic) |
 | vcm | output | signal common mode, 0.40 V |
 | band1, band0 | input | coarse range, CMOS levels |
 | rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after power-up |
