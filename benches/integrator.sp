@@ -89,6 +89,12 @@ xlockslave slavep slaven vcm vcm vcfs_lock vcg 0 mrc units=3
 cwire_vcf_lock vcf_lock 0 150f
 cwire_vcfs_lock vcfs_lock 0 150f
 
+* limiter gain nodes held decided for the operating point
+* Every limiter here starts with equal inputs, and in some mismatch seeds gmin stepping then fails
+* and the transient fallback starts the integrators far from reset. Released at the first time point.
+.ic v(xrefhigh.rail)={vdd-0.08} v(xshhigh.rail)={vdd-0.08} v(xreflow.rail)={vdd-0.08}
+.ic v(xshlow.rail)={vdd-0.08} v(xreflock.rail)={vdd-0.08} v(xshlock.rail)={vdd-0.08}
+
 .options reltol=1e-4 klu
 
 .csparam release={release}

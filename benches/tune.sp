@@ -55,6 +55,12 @@ rinp ip_src inp 1k
 rinn in_src inn 1k
 
 xdut inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf vdd 0 zarza_tune
+
+* limiter gain nodes held decided for the operating point
+* Both limiters start with equal inputs, and in some mismatch seeds gmin stepping then fails and
+* ngspice's transient fallback starts the loop far from reset. Released at the first time point,
+* where the tone decides them within microseconds.
+.ic v(xdut.xchannel.xlimref.rail)={vdd-0.08} v(xdut.xchannel.xlimsh.rail)={vdd-0.08}
 cloadp outp 0 2p
 cloadn outn 0 2p
 
