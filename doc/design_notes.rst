@@ -324,6 +324,16 @@ the deck prints no figure. Such a sample used to run its whole search on that st
 half an hour, so the deck now checks dV at its first operating point and stops there. Before the
 hold was changed, three samples gave 39 to 66 dB at wrong operating points.
 
+Six attempts to give the psrr deck a solved operating point under mismatch have failed so far
+(psrr deck at tt, the last three on its operating point alone with seeds 1 and 3): nodesets at every net of
+the solved tt point; nodesets at the limiters' gain chains, at either decided side; nodesets at
+the integrator's inputs with the limiters' gain nodes; the limiters' gain nodes pulled to
+vdd - 0.08 V through 100 kOhm and 1e9 H, a DC-only hold like the integrator's; 2000 iterations
+with 200 gmin and source steps; and ``rshunt`` of 1e12 Ohm. The hold that solves the tune and
+integrator benches is an ``.ic``, which reaches a transient's operating point and not the ``op``
+and ``ac`` analyses of this deck. The difference from those benches is the live loop through
+the DC hold (rst low), and the row stays open without a figure.
+
 Slave low-pass slewed during lock
 ---------------------------------
 
@@ -549,6 +559,29 @@ other clamp in four samples (0.44 V from the expected one, which is VCF_HI - VCF
 the limiters' and the multiplier's offsets at work: with no tone the multiplier gives up to its
 full 1.6 nA of either sign, more than the bench's deliberate 1 nA, so the no-tone rows are held
 at the plain corners only.
+
+Operating point under mismatch
+------------------------------
+
+The mismatch samples that locked far from the reference, and the integrator samples whose input
+common mode collapsed, shared one cause in the benches rather than the circuit. In those seeds
+ngspice's DC operating point failed in gmin and source stepping, and its transient fallback
+(10 us) left the bias and the integrator far from reset. Sample 1 at tt came out with vcg at
+1.40 V and sample 3 with one integrator input at 0.16 V, against 1.04 V and 0.60 V in a solved
+point. Every limiter starts with equal inputs, and its gain of about 1e5 leaves Newton without a
+decided state. Holding each limiter's gain node (``rail``) at vdd - 0.08 V, its level in the
+solved tt point, lets true gmin stepping converge in all five seeds, with vcf within 19 mV of
+VCF_LO and the integrator's inputs between 0.58 and 0.62 V (operating point alone, tt, seeds 1 to 5,
+1 kHz). The tune and integrator benches now carry that hold as ``.ic``, which acts on the
+operating point only and is released at the first time point, where the tone decides each
+limiter.
+
+An earlier form of the hold also fixed vcf at 1.15 V and the integrator's inputs at 0.60 V. At
+ss_cold the 1 ms reset then left dV 17 mV below its reset level, and the slower start cost the
+2 kHz lock (no lock time in the window, against 17.2 ms without the hold). With the gain nodes
+alone the same run locks in 17.0 ms at +1.60 % (tune, ss_cold, 2 kHz, schematic), and the five
+tt samples at 1 kHz all reach their operating point without the fallback and end between -3.7 %
+and +3.5 % (tune, tt, 1 kHz, seeds 1 to 5, schematic).
 
 Slower pull-in at ss_hot with the single-ended integrator
 ---------------------------------------------------------
