@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels lock-plot clean
+.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels lock-plot crossings crossings-table clean
 
 all: tune
 
@@ -60,6 +60,26 @@ levels:
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"
+
+# each block's shortest bench once at the crossings of the specification's ranges (a record, not a
+# CI gate); two runs at a time, and a run whose rows miss still leaves its table
+CROSSING_CORNERS := ss_cold_vmax ff_hot_vmin ff_rc_high ss_rc_low
+CROSSING_BENCHES := bias biquad core pd startup integrator noise psrr stability
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).txt))
+
+crossings:
+	@mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
+
+build/crossings/%.txt:
+	@bench=$(firstword $(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	config=benches/crossings.toml; [ $$bench = core ] && config=benches/crossings_core.toml; \
+	echo "== $$bench at $$corner"; start=$$(date +%s); \
+	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/crossings/$* > $@.part 2>&1; \
+	echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
+
+crossings-table:
+	$(PYTHON) tools/crossings_table.py $(CROSSING_CORNERS:%=--corner %) $(CROSSING_BENCHES:%=build/crossings/%-*/spec)
 
 clean:
 	rm -rf build spec
