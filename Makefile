@@ -79,7 +79,9 @@ build/crossings/%.txt:
 	echo "exit $$? after $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@
 
 crossings-table:
-	$(PYTHON) tools/crossings_table.py $(CROSSING_CORNERS:%=--corner %) $(CROSSING_BENCHES:%=build/crossings/%-*/spec)
+	@$(PYTHON) tools/crossings_table.py --config benches/crossings.toml --config benches/crossings_core.toml \
+	  $(CROSSING_CORNERS:%=--corner %) \
+	  $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(corner)=build/crossings/$(bench)-$(corner)/spec))
 
 clean:
 	rm -rf build spec
