@@ -563,3 +563,71 @@ limit of 1/200 gave the same result, and returning the slave low-pass's capacito
 change the ramp. With ideal currents the integrator bench gives the expected 111 pF at ss_hot, so
 the loss appears only with the multiplier's switched currents. The cause is not yet found, and
 the rows ``function`` and ``lock_time`` stay open at ss_hot.
+
+Crossings
+---------
+
+The corners of the specification pair ss with high res and cap, and ff with low, each at the
+supply and temperature that make it worst. Four crossings of those ranges are run as well,
+outside CI, with each block's shortest bench once at each. They are kept in a corner file of
+their own (``benches/crossing_corners.toml``), which ``benches/crossings.toml`` and
+``benches/crossings_core.toml`` add to the channel's and the core's configurations.
+
+============ ======= ====== =========== ============
+corner       process supply temperature res and cap
+============ ======= ====== =========== ============
+ss_cold_vmax ss      1.98 V 0 C         high
+ff_hot_vmin  ff      1.62 V 70 C        low
+ff_rc_high   ff      1.62 V 70 C        high
+ss_rc_low    ss      1.98 V 0 C         low
+============ ======= ====== =========== ============
+
+``make crossings`` runs the bias, biquad, core, pd, startup, integrator, noise, psrr and
+stability benches at each crossing, two at a time, and ``make crossings-table`` prints the table
+below from the spec tables that ``signoff sim`` leaves (``tools/crossings_table.py``). The tune
+bench, which simulates the whole channel for several minutes a run, is not part of the set, so the
+rows ``function``, ``lock_time``, ``f0_error``, ``q``, ``thd`` and ``power`` were not run at the
+crossings. Nor was ``integrator_input_cm_mismatch``, whose samples are taken at tt. Each run's
+deck was checked for the corner's model sections, temperature and supply.
+
+Every figure below is from ngspice on the schematic at commit 273ba74 (whose cells, circuit and
+benches are those of 486bc39), from one ``make crossings`` run that took 44 minutes on two ngspice
+processes. The figures have the unit of the limit.
+
+======================== ============================ ============ =========== =========== =========== ================================
+row                      limit                        ss_cold_vmax ff_hot_vmin ff_rc_high  ss_rc_low   status
+======================== ============================ ============ =========== =========== =========== ================================
+crossover                at most 0.5                  0.42329      0.49628     0.48129     0.43932     met
+release_level            at most 0.95                 0.62625      0.79169     0.50056     0.98574     missed at ss_rc_low
+vcg_impedance            at most 5000 Ohm             1519         1451.1      3449.4      653.98      met
+vcg_buffer_margin_light  at least 45 deg              84.195       82.29       84.042      82.481      met
+vcg_buffer_margin_heavy  at least 45 deg              61.949       57.525      62.568      57.145      met
+q_opamp_error            at least -4, at most 4 %     -0.27589     -1.2386     -1.0671     -0.32262    met
+q_frozen                 at least 4.5, at most 5.5    4.9862       4.9381      4.9466      4.9839      met
+q_vcb_low                at least 4.5, at most 5.5    4.9906       4.9414      4.9519      4.9866      met
+q_vcb_high               at least 4.5, at most 5.5    4.9826       4.9348      4.9417      4.9815      met
+f0_match                 at least -3, at most 3 %     -8.9619e-08  -1.4711e-07 -1.4711e-07 -8.9619e-08 met
+pd_f0_offset             at least -0.5, at most 0.5 % -0.065082    -0.066639   -0.092113   -0.050431   met
+cm_recovery              at most 5 ms                 1.6246       1.1805      1.2239      1.5772      met
+startup                  at least -5, at most 5 %     0            0           0           7.409e-05   met
+integrator_no_tone_high  at least -25, at most 25 mV  10.879       -1.471      -1.884      10.518      met
+integrator_no_tone_low   at least -25, at most 25 mV  -13.889      0.86        0.135       -12.23      met
+integrator_input_cm_high at most 25 mV                5.8791       4.2772      4.2092      6.0721      met
+integrator_input_cm_low  at least -25 mV              -12.448      -10.692     -15.695     -7.7491     met
+noise                    at most 120 uVrms            115.87       135.87      118.24      138.67      missed at ff_hot_vmin, ss_rc_low
+psrr                     at least 50 dB               202.73       203.41      205.92      214.92      met
+stability_dm             at least 45 deg              54.17        48.38       53.29       51.75       met
+stability_cm             at least 45 deg              51.86        48.74       51.27       49.01       met
+======================== ============================ ============ =========== =========== =========== ================================
+
+Two rows miss. ``release_level`` reaches 0.986 of the band's lowest reference at ss_rc_low. As
+described under the multiplier current and reset level, the release follows 1/(R*C) of the poly
+resistor and the MIM, which are both low there, as at ff_cold. The ss transistors then add about
+5 %. ff_cold gives 0.942 (bias, ff_cold, schematic), with the same supply, temperature, res and
+cap, and against it ss_rc_low has K 3.9 % lower but a reset dV 8.7 % higher (120.7 against
+111.1 mV), so the reset replica overcorrects for K. No circuit was changed for this, and the row
+stays open.
+
+``noise`` misses at ff_hot_vmin and ss_rc_low with 135.9 and 138.7 uVrms. The row is already
+open at the locked corners, and both figures lie below its 148.1 uVrms at ff_cold in the last
+whole sign-off run, so the crossings add no new noise failure. Every other row is met at every crossing.

@@ -100,6 +100,9 @@ configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs 
 (43,500 Newton iterations over 7,374 points) on the schematic, on a machine shared with other
 runs, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
 benches at every corner, and `make results` writes the results table from the last sign-off run.
+`make crossings` runs each block's shortest bench once at the four crossings of the supply,
+temperature and passive ranges, outside CI, and `make crossings-table` prints their table
+(Design notes, section Crossings).
 
 ## Pins
 
