@@ -61,13 +61,14 @@ levels:
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"
 
-# each block's shortest bench once at the crossings of the specification's ranges (a record, not a
-# CI gate); two runs at a time, and a run whose rows miss still leaves its table
+# each block's shortest bench once at the crossings of the specification's ranges, two runs at a time
+# (a record, not a CI gate); the set starts afresh so that its table never mixes two revisions
 CROSSING_CORNERS := ss_cold_vmax ff_hot_vmin ff_rc_high ss_rc_low
 CROSSING_BENCHES := bias biquad core pd startup integrator noise psrr stability
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).txt))
 
 crossings:
+	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
 
