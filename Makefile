@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels lock-plot clean
+.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels dropout lock-plot clean
 
 all: tune
 
@@ -57,6 +57,17 @@ levels:
 	  signoff sim $(MAIN) levels --corner $$corner --samples 0 --out build/levels/levels_$$corner | tee build/levels/levels_$$corner.txt; \
 	  signoff sim $(MAIN) noise --corner $$corner --samples 0 --out build/levels/noise_$$corner | tee build/levels/noise_$$corner.txt; \
 	done
+
+# relock after a 10 ms reference dropout at ss_hot, 3 kHz, 20 mV of reference (a record, not a CI gate);
+# SAMPLES=5 adds that many mismatch samples, two runs at a time
+SAMPLES ?= 0
+dropout:
+	@mkdir -p build
+	@signoff sim $(MAIN) tune -j 2 --corner ss_hot --at fref=3000 --at vref=0.02 --at tdrop=0.01 \
+	  --samples $(SAMPLES) --out build/dropout | tee build/dropout.txt
+	@grep -H -E "^(lock_ms|relocked|relock_ms|drop_dvs_mv|drop_dvs_pct|drop_dvm_mv|settled|f0_error_pct) = " \
+	  build/dropout/spec/tune/*/post.log
+	@grep -q "^relocked = " build/dropout/spec/tune/*/post.log
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"

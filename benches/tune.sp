@@ -15,12 +15,22 @@
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
 * rst is held 1 ms so that the bias, the clamp at VCF_LO and the precharged vcfs have settled
 * from whatever state the operating point leaves; the lock window is 24 ms after release
-.param trel=1m toff={floor((trel + 24m)*fref + 0.5)/fref} tstop={toff + 10/fref}
+.param trel=1m
+
+* reference dropout of tdrop (none at 0), cut 39 ms after release on a whole period; the lock
+* window then runs 30 ms from the tone's return
+.param tdrop=0
+.param tcut={floor((trel + 39m)*fref + 0.5)/fref} tback={tcut + floor(tdrop*fref + 0.5)/fref}
+.param tlock={tdrop > 0 ? tback + 30m : trel + 24m}
+.param toff={floor(tlock*fref + 0.5)/fref} tstop={toff + 10/fref}
 .param vtone={0.2/5}
 .csparam fref={fref}
 .csparam toff={toff}
 .csparam trel={trel}
 .csparam vdd={vdd}
+.csparam tdrop={tdrop}
+.csparam tcut={tcut}
+.csparam tback={tback}
 * klu cuts the factor and solve of the whole channel to a third, transients only
 .options klu
 * 100 points a period: against 200 at tt, 2 kHz, f0 moved by 0.04 % and the small-signal Q by
@@ -46,6 +56,14 @@ vrefn rn_src vcm sin(0 {-vref/2} {fref})
 rrefp rp_src refp 10k
 rrefn rn_src refn 10k
 
+* dropout: from tcut to tback a current in antiphase cancels each side's tone at its 10 kOhm (the
+* tone's Norton twin), so no node is added and the run without a dropout keeps its matrix
+.param icut={tdrop > 0 ? vref/2/10k : 0}
+irefp_cut vcm refp sin(0 {-icut} {fref} {tcut})
+irefp_back vcm refp sin(0 {icut} {fref} {tback})
+irefn_cut vcm refn sin(0 {icut} {fref} {tcut})
+irefn_back vcm refn sin(0 {-icut} {fref} {tback})
+
 * slave tone, cut at toff by an equal tone in antiphase
 vinp ip_a vcm sin(0 {vtone/2} {fref})
 vinp_off ip_src ip_a sin(0 {-vtone/2} {fref} {toff})
@@ -63,6 +81,9 @@ save v(outp) v(outn) v(vcf) v(vcg) v(xdut.xchannel.vcfs) i(vsup)
 run
 rusage traniter tranpoints trantime
 print fref toff trel vdd
+if tdrop > 0
+  print tcut tback
+end
 let dvs = v(xdut.xchannel.vcfs) - v(vcg)
 let dvm = v(vcf) - v(vcg)
 let vout = v(outp) - v(outn)

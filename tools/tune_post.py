@@ -19,11 +19,16 @@ COLUMNS = ("time", "dvs", "dvm", "vout", "isup")
 
 def read_parameters(log):
     found = {}
-    for name in ("fref", "toff", "trel", "vdd"):
+    for name in ("fref", "toff", "trel", "vdd", "tcut", "tback"):
         match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-        if not match:
+        if match:
+            found[name] = float(match[-1])
+        elif name not in ("tcut", "tback"):
             raise measure.MeasureError(f"run.log gives no {name}")
-        found[name] = float(match[-1])
+    if ("tcut" in found) != ("tback" in found):
+        raise measure.MeasureError("run.log gives only one of tcut and tback")
+    if "tcut" in found and not found["trel"] < found["tcut"] < found["tback"] < found["toff"]:
+        raise measure.MeasureError("run.log's times must run trel < tcut < tback < toff")
     return found
 
 
@@ -50,18 +55,56 @@ def small_signal_window(t, vout, toff, fref, level=SMALL_SIGNAL_V):
                                f"{RING_PERIODS_LEAST} periods left in the run")
 
 
+def lock(t, dv, start, stop, fref):
+    """Time from which dv holds within 1 % of its final value up to stop, None unless that lasts the settled span."""
+    settled_at, final = measure.settling(t, dv, start, stop, 4 / fref)
+    if settled_at is not None and stop - settled_at < SETTLED_SPAN:
+        settled_at = None
+    return settled_at, final
+
+
+def excursion(t, dv, start, stop, fref):
+    """Largest departure of dv from its mean over the 4 periods before start, signed, and that mean."""
+    _, before = measure.resample(t, dv, start - 4 / fref, start, 400)
+    level = float(np.mean(before))
+    _, during = measure.resample(t, dv, start, stop, 2000)
+    departure = during - level
+    return float(departure[np.argmax(np.abs(departure))]), level
+
+
+def dropout_figures(parameters, waves, relock_at):
+    fref, tcut, tback = (parameters[name] for name in ("fref", "tcut", "tback"))
+    t = waves["time"]
+    slave, slave_level = excursion(t, waves["dvs"], tcut, tback, fref)
+    master, _ = excursion(t, waves["dvm"], tcut, tback, fref)
+    result = {
+        "relocked": int(relock_at is not None),
+        "drop_dvs_mv": slave * 1e3,
+        "drop_dvs_pct": slave / slave_level * 100,
+        "drop_dvm_mv": master * 1e3,
+    }
+    if relock_at is not None:
+        result["relock_ms"] = (relock_at - tback) * 1e3
+    return result
+
+
 def figures(parameters, waves):
     fref, toff, trel, vdd = (parameters[name] for name in ("fref", "toff", "trel", "vdd"))
     t = waves["time"]
-    settled_at, final = measure.settling(t, waves["dvs"], trel, toff, 4 / fref)
-    settled_span = settled_at is not None and toff - settled_at >= SETTLED_SPAN
+
+    # with a dropout the lock time is the first lock, before the cut, and settled asks for the relock
+    dropout = "tcut" in parameters
+    lock_stop = parameters["tcut"] if dropout else toff
+    locked_at, lock_final = lock(t, waves["dvs"], trel, lock_stop, fref)
+    settled_at, final = lock(t, waves["dvs"], parameters["tback"], toff, fref) if dropout else (locked_at, lock_final)
+
     f0, q = measure.ringdown(t, waves["vout"], *small_signal_window(t, waves["vout"], toff, fref), fref)
     f0_large, q_large = measure.ringdown(t, waves["vout"], toff + 1 / fref, toff + 4 / fref, fref)
     error = (f0 - fref) / fref * 100
     tone = measure.harmonics(t, waves["vout"], toff - 10 / fref, 10, fref)
     steady = (toff - 10 / fref, toff)
     result = {
-        "settled": int(settled_span and abs(error) <= 3),
+        "settled": int(settled_at is not None and abs(error) <= 3),
         "f0_error_pct": error,
         "f0_hz": f0,
         "q": q,
@@ -71,15 +114,16 @@ def figures(parameters, waves):
         "thd_dbc": measure.thd_dbc(tone),
         "out_mv": tone[0] * 1e3,
         "power_uw": measure.average(t, waves["isup"], *steady) * vdd * 1e6,
-        "overshoot_pct": measure.overshoot(t, waves["dvs"], trel, toff, final) * 100,
+        "overshoot_pct": measure.overshoot(t, waves["dvs"], trel, lock_stop, lock_final) * 100,
         "ripple_pct": measure.ripple(t, waves["dvs"], *steady, final) * 100,
         "dvs_final_mv": final * 1e3,
         "dvm_final_mv": measure.average(t, waves["dvm"], *steady) * 1e3,
     }
-    # a lock time only for a loop that stayed in the band for the settled span
-    if settled_span:
-        result["lock_ms"] = (settled_at - trel) * 1e3
-        result["dvs_lock_mv"] = float(np.interp(settled_at, t, waves["dvs"])) * 1e3
+    if locked_at is not None:
+        result["lock_ms"] = (locked_at - trel) * 1e3
+        result["dvs_lock_mv"] = float(np.interp(locked_at, t, waves["dvs"])) * 1e3
+    if dropout:
+        result |= dropout_figures(parameters, waves, settled_at)
     return result
 
 
