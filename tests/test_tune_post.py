@@ -108,6 +108,84 @@ def test_case_file_from_the_cases_folder(tmp_path):
     assert figures["lock_ms"] == pytest.approx(14.1, abs=0.3)
 
 
+def write_dropout_run(folder, first=0.0, last=0.05, relock_tau=1.5e-3, logged=True, fref=2000.0):
+    """A lock from release, then a dropout whose first half bumps dv by first and second half ramps it to last.
+
+    After tback dv decays from last with relock_tau, or with relock_tau None keeps ramping and never relocks.
+    """
+    trel, tcut, tback, toff = 0.2e-3, 20e-3, 30e-3, 55e-3
+    times = np.arange(0, toff + 10 / fref, 1 / (fref * 200))
+    base = np.where(times < trel, 0.1, 0.2 - 0.1 * np.exp(-(times - trel) / 2e-3))
+    phase = (times - tcut) / (tback - tcut)
+    during = np.where(phase < 0.5, first * np.sin(2 * math.pi * phase), last * (2 * phase - 1))
+    if relock_tau is None:
+        after = last * (2 * phase - 1)
+    else:
+        after = last * np.exp(-np.clip(times - tback, 0, None) / relock_tau)
+    dv = base + np.where(times < tcut, 0, np.where(times < tback, during, after))
+    ring_after = np.clip(times - toff, 0, None)
+    tone = np.where(times < toff, 0.2 * np.sin(2 * math.pi * fref * times), ring(ring_after, 2040.0, 5.0))
+    data = np.column_stack((times, dv, 1.01 * dv, tone, np.full_like(times, 150e-6)))
+    np.savetxt(folder / "tune.dat", data, header="time dvs dvm vout isup", comments="")
+    log = f"fref = {fref:e}\ntoff = {toff:e}\ntrel = {trel:e}\nvdd = 1.800000e+00\n"
+    if logged:
+        log += f"tcut = {tcut:e}\ntback = {tback:e}\n"
+    (folder / "run.log").write_text(log)
+
+
+def test_dropout_known_run(tmp_path):
+    write_dropout_run(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["lock_ms"] == pytest.approx(2 * math.log(50), rel=0.03)
+    assert figures["relocked"] == 1
+    assert figures["relock_ms"] == pytest.approx(1.5 * math.log(25), rel=0.03)
+    assert figures["settled"] == 1
+    assert figures["drop_dvs_mv"] == pytest.approx(50, rel=0.01)
+    assert figures["drop_dvs_pct"] == pytest.approx(25, rel=0.01)
+    assert figures["drop_dvm_mv"] == pytest.approx(50.5, rel=0.01)
+    assert figures["f0_error_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, last, worst", [(0.02, -0.05, -50), (-0.02, 0.05, 50), (0.05, -0.02, 50), (-0.05, 0.02, -50)])
+def test_dropout_excursion_is_the_largest_with_its_sign(tmp_path, first, last, worst):
+    write_dropout_run(tmp_path, first=first, last=last)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["drop_dvs_mv"] == pytest.approx(worst, rel=0.01)
+    assert figures["drop_dvs_pct"] == pytest.approx(worst / 2, rel=0.01)
+
+
+def test_dropout_without_relock(tmp_path):
+    write_dropout_run(tmp_path, relock_tau=None)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["relocked"] == 0
+    assert figures["settled"] == 0
+    assert "relock_ms" not in figures
+    assert figures["lock_ms"] == pytest.approx(2 * math.log(50), rel=0.03)
+
+
+def test_no_dropout_times_gives_todays_figures(tmp_path):
+    write_run(tmp_path)
+    _, today = run(tmp_path)
+    write_dropout_run(tmp_path, logged=False)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert set(figures) == set(today)
+
+
+@pytest.mark.parametrize("lines", ["tcut = soon\ntback = 3.0e-02\n", "tcut = 2.0e-02\n", "tback = 3.0e-02\n",
+                                   "tcut = 3.0e-02\ntback = 2.0e-02\n", "tcut = 2.0e-02\ntback = 6.0e-02\n"])
+def test_garbled_dropout_times_fail(tmp_path, lines):
+    write_dropout_run(tmp_path, logged=False)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write(lines)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "relocked" not in figures
+
+
 @pytest.mark.parametrize("damage", ["header", "log", "missing"])
 def test_garbled_or_missing_input_fails(tmp_path, damage):
     write_run(tmp_path, header="time dvs vout isup" if damage == "header" else "time dvs dvm vout isup")
