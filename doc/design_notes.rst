@@ -563,3 +563,54 @@ limit of 1/200 gave the same result, and returning the slave low-pass's capacito
 change the ramp. With ideal currents the integrator bench gives the expected 111 pF at ss_hot, so
 the loss appears only with the multiplier's switched currents. The cause is not yet found, and
 the rows ``function`` and ``lock_time`` stay open at ss_hot.
+
+Reference dropout
+-----------------
+
+The tune bench can cut the reference tone for a time ``tdrop``, which is 0 (no cut) by default.
+From ``tcut``, 39 ms after release rounded to a whole period, to ``tback = tcut + tdrop``, a sine
+current at each reference pin cancels the tone at its 10 kOhm source, so the pins see vcm through
+the source resistors alone. With a cut, the lock window ends 30 ms after ``tback``. The post
+script then reports the first lock from release up to the cut (``lock_ms``), the relock from
+``tback`` (``relock_ms``) by the same rule as the lock (dV at the slave within 1 % of its final
+value for at least 5 ms), and the largest departure of dV at the slave and at the master from its
+value at the cut (``drop_dvs_mv``, ``drop_dvs_pct``, ``drop_dvm_mv``). ``settled`` then asks for
+the relock. Without a cut the deck and its figures are unchanged: a 2 ms run at ss_hot and 3 kHz
+wrote the same tune.dat, byte for byte, before and after the change.
+
+``make dropout SAMPLES=5`` ran the bench at ss_hot with a 3 kHz reference of 20 mV peak
+differential and a 10 ms cut from 40 to 50 ms, on the plain corner and on five fixed-seed mismatch
+samples (commit 4939753, schematic). The departures are signed, and the f0 error is the slave's
+at the end of the run.
+
+============ =============== ======================= ================ =========== ============
+run          first lock (ms) dV at the slave (mV, %) dV at the master relock (ms) f0 error (%)
+                                                     (mV)
+============ =============== ======================= ================ =========== ============
+plain corner 21.8            +99.3, +31.8            +105.4           7.4         +0.85
+sample 1     30.8            -147.0, -47.1           -165.0           17.8        -1.32
+sample 2     28.0            -140.2, -44.6           -153.1           15.7        -1.14
+sample 3     22.0            +112.8, +35.5           +114.4           6.9         +1.80
+sample 4     19.3            -89.7, -28.6            -96.3            9.7         +1.08
+sample 5     23.5            +88.9, +28.3            +89.7            6.7         +1.43
+============ =============== ======================= ================ =========== ============
+
+Every run relocks within the 20 ms that the design review asks for (finding R6), the slowest in
+17.8 ms, so the case is met at ss_hot and 3 kHz on the schematic. No other corner or reference
+was run with a cut.
+
+For 3 to 4 ms after the cut dV holds, and then the multiplier's offset drives vcf to one side.
+Where it pulls up (the plain corner and samples 3 and 5), the master's dV stops flat at 404 to
+432 mV within 7 ms of the cut. Where it pulls down (samples 1, 2 and 4), dV is still falling when
+the tone returns, and the relock takes 9.7 to 17.8 ms against 6.7 to 7.4 ms upward. The slower
+recovery from below is expected, because the multiplier current falls as dV^2, which also makes
+the first pull-in from release slow. That first lock took 19.3 to 30.8 ms here.
+
+Each run took 572 to 676 s of ngspice transient time on one thread (about 30,000 points and
+141,000 to 148,000 Newton iterations), except sample 4 with 1,119 s (252,531 iterations over
+34,180 points). The six runs, two at a time, took 40 minutes on a shared machine.
+
+.. image:: dropout_transient.png
+
+The plot shows dV at the master and at the slave in the plain-corner run above, drawn by
+``tools/plot_lock.py`` from that run's waveforms, with the cut shaded.

@@ -54,7 +54,8 @@ First review
        to the rail.
      - high
      - Identical AC coupling in both limiters, clamps at VCF_LO and VCF_HI.
-     - None yet (the dropout and five-seed runs belong to the corners' and mismatch work).
+     - ``make dropout``: ``tune`` at ss_hot, 3 kHz and 20 mV with a 10 ms reference dropout, on
+       the plain corner and five mismatch samples, relocks in 6.7 to 17.8 ms (design notes).
    * - R7
      - The first corners did not reach the ends of K/C.
      - medium
@@ -274,9 +275,9 @@ is arithmetic on the first circuit's values.
      - A differential integrator's other output runs to about 0.3 V with no reference tone,
        out of any sense range.
      - high
-     - The single-ended integrator of C3. The relock after a lost tone (``make dropout``) is
-       not built.
-     - ``integrator`` rows ``integrator_no_tone_high`` and ``integrator_no_tone_low``.
+     - The single-ended integrator of C3.
+     - ``integrator`` rows ``integrator_no_tone_high`` and ``integrator_no_tone_low``; the relock
+       after a lost tone, ``make dropout`` (see R6).
    * - V5
      - Larger capacitors and fourteen Q units add about 2200 equations.
      - medium

@@ -24,6 +24,8 @@ def main():
     waves = tune_post.read_waves(folder / "tune.dat")
     keep = waves["time"] <= parameters["toff"]
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    if "tcut" in parameters:
+        axis.axvspan(parameters["tcut"] * 1e3, parameters["tback"] * 1e3, color="0.88", label="reference cut")
     axis.plot(waves["time"][keep] * 1e3, waves["dvm"][keep] * 1e3, label="master (vcf - vcg)", linewidth=0.8)
     axis.plot(waves["time"][keep] * 1e3, waves["dvs"][keep] * 1e3, label="slave (vcfs - vcg)", linewidth=1.2)
     axis.set_xlabel(f"time (ms), rst released at {parameters['trel'] * 1e3:g} ms")

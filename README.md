@@ -100,6 +100,9 @@ configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs 
 (43,500 Newton iterations over 7,374 points) on the schematic, on a machine shared with other
 runs, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
 benches at every corner, and `make results` writes the results table from the last sign-off run.
+`make dropout` cuts the reference for 10 ms after the first lock at ss_hot, 3 kHz and 20 mV and
+prints the relock time (`SAMPLES=5` adds five mismatch samples, about 40 minutes two runs at a
+time); its last run is recorded in the design notes.
 
 ## Pins
 
