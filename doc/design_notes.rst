@@ -575,8 +575,9 @@ script then reports the first lock from release up to the cut (``lock_ms``), the
 ``tback`` (``relock_ms``) by the same rule as the lock (dV at the slave within 1 % of its final
 value for at least 5 ms), and the largest departure of dV at the slave and at the master from its
 value at the cut (``drop_dvs_mv``, ``drop_dvs_pct``, ``drop_dvm_mv``). ``settled`` then asks for
-the relock. Without a cut the deck and its figures are unchanged: a 2 ms run at ss_hot and 3 kHz
-wrote the same tune.dat, byte for byte, before and after the change.
+the relock. Without a cut the deck and its figures are unchanged. The whole tune run at tt and
+2 kHz, and a 2 ms run at ss_hot and 3 kHz, wrote the same tune.dat, byte for byte, before and
+after the change (43,496 iterations over 7,374 points at tt in both).
 
 ``make dropout SAMPLES=5`` ran the bench at ss_hot with a 3 kHz reference of 20 mV peak
 differential and a 10 ms cut from 40 to 50 ms, on the plain corner and on five fixed-seed mismatch
