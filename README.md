@@ -103,6 +103,9 @@ benches at every corner, and `make results` writes the results table from the la
 `make crossings` runs each block's shortest bench once at the four crossings of the supply,
 temperature and passive ranges, outside CI, and `make crossings-table` prints their table
 (Design notes, section Crossings).
+`make dropout` cuts the reference for 10 ms after the first lock at ss_hot, 3 kHz and 20 mV and
+prints the relock time (`SAMPLES=5` adds five mismatch samples, about 40 minutes two runs at a
+time); its last run is recorded in the design notes.
 
 ## Pins
 
