@@ -547,14 +547,13 @@ about +112 mV, so the reset level itself broke under mismatch. After release sam
 at 52 mV (f0 -69 %) and sample 4 at 141 mV (f0 -12 %, and -34 % at 3 kHz). At such a dV the
 multiplier current, which falls as dV^2, is 0.07 to 0.5 nA, and offsets at the integrator's
 inputs hold the loop still. The other three samples ended within -4.0 to +2.3 % at 1 kHz. The
-reset loop's offset budget and a floor under the multiplier current are the next steps; the
-fix is open.
+reset loop's offset budget and a floor under the multiplier current were the suspects, but the
+cause lay in the benches' operating point (section Operating point under mismatch).
 
-The integrator bench with five mismatch samples at tt shows part of the same weakness in the
-integrator. In samples 1 and 4 its input common mode fell more than 0.5 V below vci, and reset
-left vcf 630 to 670 mV below VCF_LO. A copy with four times the area in every clamp mirror,
-threshold source and tail changed neither, so that cause is not yet found. The row
-``integrator_input_cm_mismatch`` holds the case. The same runs also sent vcf with no tone to the
+The integrator bench with five mismatch samples at tt showed the same symptom. In samples 1
+and 4 its input common mode fell more than 0.5 V below vci, and reset left vcf 630 to 670 mV
+below VCF_LO. A copy with four times the area in every clamp mirror, threshold source and tail
+changed neither, and the operating-point hold mended both. The same runs also sent vcf with no tone to the
 other clamp in four samples (0.44 V from the expected one, which is VCF_HI - VCF_LO). That is
 the limiters' and the multiplier's offsets at work: with no tone the multiplier gives up to its
 full 1.6 nA of either sign, more than the bench's deliberate 1 nA, so the no-tone rows are held
@@ -582,6 +581,8 @@ ss_cold the 1 ms reset then left dV 17 mV below its reset level, and the slower 
 alone the same run locks in 17.0 ms at +1.60 % (tune, ss_cold, 2 kHz, schematic), and the five
 tt samples at 1 kHz all reach their operating point without the fallback and end between -3.7 %
 and +3.5 % (tune, tt, 1 kHz, seeds 1 to 5, schematic).
+In the integrator bench the same hold brings every sample's input common mode within -18.8 mV of
+vci (integrator, tt, seeds 1 to 5, schematic), where samples 1 and 4 fell by more than 0.5 V.
 
 Slower pull-in at ss_hot with the single-ended integrator
 ---------------------------------------------------------
