@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels lock-plot clean
+.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels match lock-plot clean
 
 all: tune
 
@@ -57,6 +57,12 @@ levels:
 	  signoff sim $(MAIN) levels --corner $$corner --samples 0 --out build/levels/levels_$$corner | tee build/levels/levels_$$corner.txt; \
 	  signoff sim $(MAIN) noise --corner $$corner --samples 0 --out build/levels/noise_$$corner | tee build/levels/noise_$$corner.txt; \
 	done
+
+# master against slave f0 at a frozen vcf, tt: plain, then eight fixed seeds two runs at a time
+match:
+	@mkdir -p build
+	signoff sim $(MAIN) match --corner tt --samples 0 --out build/match | tee build/match.txt
+	$(PYTHON) tools/match_spread.py build/match/spec/match/tt/run.sp build/match/seeds --seeds 8 --jobs 2 | tee build/match_spread.txt
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"
