@@ -18,7 +18,12 @@ Xmirror6 mirror5 ibias mirror6 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16
 Xmirror7 mirror6 ibias mirror7 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmirror8 mirror7 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pmos unit 20/8 per 0.5 uA, long so the tail tracks the sinks
-Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The diode is four of four units in series, the unit's W/L at 16 times the area. Its
+* threshold mismatch moves every pmos current against the sinks, and so the output common mode.
+Xpdiode1 pdiode1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
+Xpdiode2 pdiode2 pbias pdiode1 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
+Xpdiode3 pdiode3 pbias pdiode2 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
+Xpdiode4 pbias pbias pdiode3 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
 
 * nmos cascode gate, 0.25 uA
 Xncsource1 ncsource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -53,10 +58,10 @@ Xsinkp2 sinkp1 ibias sinkp2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as
 Xsinkp3 sinkp2 ibias sinkp3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 Xsinkp4 sinkp3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
-Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinkpd3 sinkpd2 ibias sinkpd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinkpd4 sinkpd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinkpd3 sinkpd2 ibias sinkpd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinkpd4 sinkpd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * wide and short for the most gm at 0.5 uA, it sets the fold-node pole
 Xncasp firstp ncascode foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpcasp firstp pcascode topp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,10 +82,10 @@ Xsinkn2 sinkn1 ibias sinkn2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as
 Xsinkn3 sinkn2 ibias sinkn3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 Xsinkn4 sinkn3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
-Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinknd3 sinknd2 ibias sinknd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-Xsinknd4 sinknd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.55 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinknd3 sinknd2 ibias sinknd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinknd4 sinknd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * wide and short for the most gm at 0.5 uA, it sets the fold-node pole
 Xncasn firstn ncascode foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpcasn firstn pcascode topn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -101,8 +106,10 @@ Xcmtailar cmrefa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35
 Xcmdegena cmsensea cmrefa vss sky130_fd_pr__res_high_po_0p35 L=300
 Xcmsensea vss outp cmsensea cmsensea sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * reference device in halves, one into each fold node, so differential signals cancel
-Xcmrefap foldp vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xcmrefan foldn vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The halves are 8 um long for matching. A threshold step between them unbalances the
+* fold nodes and offsets the op-amp, which moves the biquad's f0.
+Xcmrefap foldp vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcmrefan foldn vcm cmrefa cmrefa sky130_fd_pr__pfet_01v8_lvt L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * common-mode sense, outn against vcm
 Xcmtailbs cmsenseb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -111,6 +118,8 @@ Xcmtailbr cmrefb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=15 nf=1 ad=4.35
 Xcmdegenb cmsenseb cmrefb vss sky130_fd_pr__res_high_po_0p35 L=300
 Xcmsenseb vss outn cmsenseb cmsenseb sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * reference device in halves, one into each fold node, so differential signals cancel
-Xcmrefbp foldp vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xcmrefbn foldn vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The halves are 8 um long for matching. A threshold step between them unbalances the
+* fold nodes and offsets the op-amp, which moves the biquad's f0.
+Xcmrefbp foldp vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcmrefbn foldn vcm cmrefb cmrefb sky130_fd_pr__pfet_01v8_lvt L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ota
