@@ -18,8 +18,9 @@ Xmirror6 mirror5 ibias mirror6 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16
 Xmirror7 mirror6 ibias mirror7 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmirror8 mirror7 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pmos unit 20/8 per 0.5 uA, long so the tail tracks the sinks
-* The diode is four of four units in series, the unit's W/L at 16 times the area. Its
-* threshold mismatch moves every pmos current against the sinks, and so the output common mode.
+* The diode is four units in series, each four wide, for 16 times the unit's area. Its threshold
+* mismatch moves every pmos current against the sinks, and so the output common mode and f0.
+* W is 19 um because the stack at 20 um ran 4 mV short of the unit's gate voltage.
 Xpdiode1 pdiode1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
 Xpdiode2 pdiode2 pbias pdiode1 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
 Xpdiode3 pdiode3 pbias pdiode2 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
