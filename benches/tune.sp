@@ -55,6 +55,8 @@ rinp ip_src inp 1k
 rinn in_src inn 1k
 
 xdut inp inn outp outn refp refn vcq vcb vcg vcm band0 band1 rst vcf vdd 0 zarza_tune
+.ic v(xdut.ii_p)=0.6 v(xdut.ii_n)=0.6 v(vcf)=1.15
+.ic v(xdut.xchannel.xlimref.rail)={vdd-0.1} v(xdut.xchannel.xlimsh.rail)={vdd-0.1}
 cloadp outp 0 2p
 cloadn outn 0 2p
 
