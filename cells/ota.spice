@@ -18,13 +18,10 @@ Xmirror6 mirror5 ibias mirror6 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16
 Xmirror7 mirror6 ibias mirror7 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmirror8 mirror7 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pmos unit 20/8 per 0.5 uA, long so the tail tracks the sinks
-* The diode is four units in series, each four wide, for 16 times the unit's area. Its threshold
-* mismatch moves every pmos current against the sinks, and so the output common mode and f0.
-* W is 19 um because the stack at 20 um ran 4 mV short of the unit's gate voltage.
-Xpdiode1 pdiode1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
-Xpdiode2 pdiode2 pbias pdiode1 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
-Xpdiode3 pdiode3 pbias pdiode2 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
-Xpdiode4 pbias pbias pdiode3 vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 m=4 mult=4
+* The diode has the unit's W/L at 6.25 times its area, because its threshold mismatch moves every
+* pmos current against the sinks, and so the output common mode and f0. A series stack of
+* units left no operating point at ss_cold.
+Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * nmos cascode gate, 0.25 uA
 Xncsource1 ncsource pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -59,10 +56,10 @@ Xsinkp2 sinkp1 ibias sinkp2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as
 Xsinkp3 sinkp2 ibias sinkp3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 Xsinkp4 sinkp3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
-Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinkpd3 sinkpd2 ibias sinkpd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinkpd4 sinkpd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinkpd1 foldp ibias sinkpd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinkpd2 sinkpd1 ibias sinkpd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinkpd3 sinkpd2 ibias sinkpd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinkpd4 sinkpd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 * wide and short for the most gm at 0.5 uA, it sets the fold-node pole
 Xncasp firstp ncascode foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpcasp firstp pcascode topp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,10 +80,10 @@ Xsinkn2 sinkn1 ibias sinkn2 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as
 Xsinkn3 sinkn2 ibias sinkn3 vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 Xsinkn4 sinkn3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * trim stack, centres the common-mode loop
-Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinknd3 sinknd2 ibias sinknd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xsinknd4 sinknd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xsinknd1 foldn ibias sinknd1 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinknd2 sinknd1 ibias sinknd2 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinknd3 sinknd2 ibias sinknd3 vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
+Xsinknd4 sinknd3 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1.46 nf=1 ad=0.4234 as=0.4234 pd=3.5 ps=3.5
 * wide and short for the most gm at 0.5 uA, it sets the fold-node pole
 Xncasn firstn ncascode foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpcasn firstn pcascode topn vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
