@@ -20,7 +20,7 @@ Xmirror8 mirror7 ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 ad=1.16 as=
 * pmos unit 20/8 per 0.5 uA, long so the tail tracks the sinks
 * The diode has the unit's W/L at 6.25 times its area, because its threshold mismatch moves every
 * pmos current against the sinks, and so the output common mode and f0. A series stack of
-* units left no operating point at ss_cold.
+* units kept the biquad bench from converging at ss_cold.
 Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * nmos cascode gate, 0.25 uA
