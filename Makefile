@@ -61,8 +61,9 @@ levels:
 # master against slave f0 at a frozen vcf, tt: plain, then eight fixed seeds two runs at a time
 match:
 	@mkdir -p build
-	signoff sim $(MAIN) match --corner tt --samples 0 --out build/match | tee build/match.txt
-	$(PYTHON) tools/match_spread.py build/match/spec/match/tt/run.sp build/match/seeds --seeds 8 --jobs 2 | tee build/match_spread.txt
+	signoff sim $(MAIN) match --corner tt --samples 0 --out build/match > build/match.txt; status=$$?; cat build/match.txt; exit $$status
+	$(PYTHON) tools/match_spread.py build/match/spec/match/tt/run.sp build/match/seeds --seeds 8 --jobs 2 > build/match_spread.txt; \
+	status=$$?; cat build/match_spread.txt; exit $$status
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"

@@ -617,4 +617,8 @@ so the mean plus three sigma is 6.1 % and 3.7 %, still outside the specification
 1 kHz. The diode's share is still most of the spread, and a larger diode that converges at every
 corner is the next step. The reference halves' larger drains load the common-mode loop, which
 lost 3.1 deg of margin at ff_hot (stability, schematic, 45.44 deg against 48.58 deg); the
-differential margin there rose from 48.95 to 49.39 deg.
+differential margin there rose from 48.95 to 49.39 deg. At tt the least margins are
+53.59 deg differential and 48.04 deg common mode, and at ss_cold 51.92 and 50.59 deg. The biquad bench meets its rows at all five
+corners (q_opamp_error -0.57 % at tt, -2.57 % at ff_hot). The noise bench at ff_cold gives
+153.3 uVrms against 148.1 uVrms from the same deck with the earlier op-amp (schematic), with
+the op-amps' share 43.5 % against 43.0 %, so the change costs 5 uVrms there.
