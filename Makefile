@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels dropout lock-plot crossings crossings-table clean
+.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels match dropout lock-plot crossings crossings-table clean
 
 all: tune
 
@@ -68,6 +68,13 @@ dropout:
 	@grep -H -E "^(lock_ms|relocked|relock_ms|drop_dvs_mv|drop_dvs_pct|drop_dvm_mv|settled|f0_error_pct) = " \
 	  build/dropout/spec/tune/*/post.log
 	@grep -q "^relocked = " build/dropout/spec/tune/*/post.log
+
+# master against slave f0 at a frozen vcf, tt: plain, then eight fixed seeds two runs at a time
+match:
+	@mkdir -p build
+	signoff sim $(MAIN) match --corner tt --samples 0 --out build/match > build/match.txt; status=$$?; cat build/match.txt; exit $$status
+	$(PYTHON) tools/match_spread.py build/match/spec/match/tt/run.sp build/match/seeds --seeds 8 --jobs 2 > build/match_spread.txt; \
+	status=$$?; cat build/match_spread.txt; exit $$status
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py $(RUN) doc/lock_transient.png --title "tune bench, tt, 2 kHz reference, schematic"
