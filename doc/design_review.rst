@@ -87,8 +87,10 @@ First review
    * - R12
      - The f0 error items added linearly exceed 3 %.
      - medium
-     - RSS budget of 1.75 % with the finite-gain line.
-     - None yet (``f0_error_mismatch`` and the datasheet budget belong to the mismatch work).
+     - RSS budget of 1.75 % with the finite-gain line. The match bench measures its largest
+       line, master against slave at the same vcf: 4.32 % sigma at 1 kHz and 2.79 % at 3 kHz,
+       0.36 % and 0.27 % with no mismatch in the op-amps (tt, eight seeds, schematic).
+     - ``make match``; row ``f0_error_mismatch`` (open). The datasheet budget is not built.
    * - R13
      - Lock measured on vcf passes a loop that is still far from its final f0.
      - medium
@@ -222,10 +224,13 @@ netlist.
    * - C8
      - Mismatch samples were unsettled runs, and every psrr sample lost its operating point.
      - high
-     - Unsettled runs now print no lock time and fail plainly. Two of five samples of this
-       revision do not lock, the split of the f0 error by block and the psrr samples' operating
-       point are open.
-     - Rows ``f0_error_mismatch`` and ``psrr_mismatch`` (open).
+     - Unsettled runs print no lock time and fail plainly. The tune and integrator benches hold
+       each limiter's gain node decided for the operating point, so every sample reaches its
+       own operating point and locks. The ``match`` bench puts the f0 spread between master and
+       slave at the same vcf, mostly from the op-amps' pmos bias diodes (design notes). The
+       spread and the psrr samples' operating point are open.
+     - Rows ``f0_error_mismatch`` and ``psrr_mismatch`` (open), ``integrator_input_cm_mismatch``
+       (met); ``make match``.
    * - C9
      - One tune run cost 19 CPU-minutes and CI 78 to 88 minutes.
      - high

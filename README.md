@@ -106,6 +106,8 @@ temperature and passive ranges, outside CI, and `make crossings-table` prints th
 `make dropout` cuts the reference for 10 ms after the first lock at ss_hot, 3 kHz and 20 mV and
 prints the relock time (`SAMPLES=5` adds five mismatch samples, about 40 minutes two runs at a
 time); its last run is recorded in the design notes.
+`make match` measures the master's f0 against the slave's at one frozen vcf, plain and with
+eight fixed mismatch seeds, which is the largest line of the f0 error under mismatch.
 
 ## Pins
 
