@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from post_run import damaged_copy
+
 HERE = Path(__file__).resolve().parent
 TOOL = HERE.parent / "tools" / "crossings_table.py"
 CASE = HERE / "cases" / "crossings_table"
@@ -60,11 +62,7 @@ def test_run_missing_at_a_crossing_is_listed():
 
 
 def damaged(tmp_path, name, old, new):
-    case = shutil.copytree(CASE, tmp_path / "case")
-    path = case / name
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new))
-    return case
+    return damaged_copy(CASE, tmp_path, name, old, new)
 
 
 @pytest.mark.parametrize("name, old, new", [

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from post_run import damaged_copy
+
 HERE = Path(__file__).resolve().parent
 TOOL = HERE.parent / "tools" / "results_table.py"
 CASE = HERE / "cases" / "results_table"
@@ -40,11 +42,7 @@ def test_last_run_of_each_configuration_by_default(tmp_path):
 
 
 def damaged(tmp_path, name, old, new):
-    case = shutil.copytree(CASE, tmp_path / "case")
-    path = case / name
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new))
-    return case
+    return damaged_copy(CASE, tmp_path, name, old, new)
 
 
 @pytest.mark.parametrize("name, old, new", [
