@@ -40,9 +40,9 @@ cpu-time:
 	signoff sim $(MAIN) tune --corner tt --at fref=2000 --samples 0 --out build/cpu-time > build/cpu-time.txt || true
 	$(PYTHON) tools/cpu_time.py build/cpu-time/spec/tune/tt_fref_*/run.log
 
-# the README's results table from the last signoff run of the main configuration
+# the README's results table from the last signoff run of each configuration
 results:
-	$(PYTHON) tools/results_table.py $(MAIN)
+	$(PYTHON) tools/results_table.py $(CONFIGS)
 
 # tuned f0 at 20 and 40 mV of reference, tt (a record, not a CI gate)
 reference-level:

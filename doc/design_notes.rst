@@ -779,3 +779,36 @@ no further than 50/20 um, because the model bins end at L = 20.2 um and stacks f
 ss_cold. The next step is to make the diode's error common to master and slave rather than
 smaller: each master op-amp and its twin in the slave can take their pmos bias from one shared
 diode, so that its threshold step moves both biquads alike and cancels in the lock.
+
+Open rows and their attempts
+----------------------------
+
+The rows below stay open after analysis and at least three recorded attempts each. Their best
+and worst figures come from the whole sign-off run on a clean clone of commit 9b8acf8 (schematic,
+38 minutes).
+
+==================== ======================================== ========================= ==================
+row                  attempts, in the section named           worst, where              best
+==================== ======================================== ========================= ==================
+thd                  present point, proposed point, Vov_lo    -34.9 dBc, ss_hot 1 kHz   -37.5 dBc, ff_hot
+                     at 0.284 V, today's MRC widths (Level
+                     plan)
+noise                present point, proposed point in bands   148.1 uVrms, ff_cold      108.8 uVrms,
+                     1 and 2, today's MRC widths (Level plan)                           ss_cold
+function, lock_time  step limit of 1/200, low-pass capacitor  no lock, ss_hot 2 kHz     11.7 ms at tt
+                     to vss, ideal multiplier currents        (2.9 % ripple)
+                     (Slower pull-in at ss_hot)
+f0_error_mismatch    operating-point hold, diode stack, three 9.4 % (3-sigma), 1 kHz    6.5 % at 3 kHz
+                     times the common-mode current, 10/8
+                     reference halves, 50/20 diode (Operating
+                     point under mismatch, Op-amp common mode
+                     under mismatch)
+psrr_mismatch        six operating-point attempts (PSRR       no figure                 no figure
+                     bench's DC hold)
+==================== ======================================== ========================= ==================
+
+THD and noise pull against each other through F, and the level plan finds no point that meets
+both at every corner without automatic band selection. The f0 spread under mismatch comes from
+the op-amps' pmos bias diodes, and the next change is a diode shared by each master op-amp and
+its slave twin.
+

@@ -29,7 +29,7 @@ works at the same overdrive.
 ## Results
 
 Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the whole
-`signoff run` of `.ci/run` on a clean clone, which took 28 minutes on 8 cores. The table is
+`signoff run` of `.ci/run` on a clean clone, which took 38 minutes on 8 cores. The table is
 written by `make results` (`tools/results_table.py`) from that run's `spec/table.md` and
 `spec/values.csv`; "worst" is the row's worst value as signoff reports it, at the corner and
 reference named beside it. Rows that are not met stand in `signoff/pending` with their best figures.
@@ -38,15 +38,15 @@ reference named beside it. Rows that are not met stand in `signoff/pending` with
 |---|---|---|---|---|---|---|
 | whole circuit locks at a 2 kHz reference, typical corner | at least 1 | 1 | tt fref=2000 | tune | schematic | met |
 | whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_hot fref=2000 | tune | schematic | missed |
-| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | 1.8188 % | ss_cold fref=1000 | tune | schematic | met |
-| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % |  |  | tune |  | not measured |
+| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | 1.7994 % | ss_cold fref=1000 | tune | schematic | met |
+| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % | 9.4094 % | tt fref=1000, 3sigma of 5 samples | tune | schematic | missed |
 | VCF within 1% of its final value, from release at the low rail | at most 20 ms |  |  | tune |  | not measured |
-| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.1116 | ss_cold fref=3000 | tune | schematic | met |
+| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.1044 | ss_cold fref=3000 | tune | schematic | met |
 | differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 206.93 dB | ss_hot | psrr | schematic | met |
 | differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB |  |  | psrr |  | not measured |
-| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.806 dBc | ss_hot fref=1000 | tune | schematic | missed |
+| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.874 dBc | ss_hot fref=1000 | tune | schematic | missed |
 | output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 148.12 uVrms | ff_cold | noise | schematic | missed |
-| supply power while locked at 2 kHz | at most 480 uW | 409.63 uW | tt fref=2000 | tune | schematic | met |
+| supply power while locked at 2 kHz | at most 480 uW | 409.67 uW | tt fref=2000 | tune | schematic | met |
 | least differential loop phase margin over every op-amp in its place | at least 45 deg | 48.95 deg | ff_hot | stability | schematic | met |
 | least common-mode loop phase margin over every op-amp in its place | at least 45 deg | 48.58 deg | ff_hot | stability | schematic | met |
 | reference current after a supply ramp, against its settled value | at least -5, at most 5 % | -3.3962e-05 % | ss_hot | startup | schematic | met |
@@ -65,10 +65,11 @@ reference named beside it. Rows that are not met stand in `signoff/pending` with
 | vcf against VCF_LO with no reference tone and the multiplier's offset pulling down | at least -25, at most 25 mV | -13.511 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode above vci, worst over vcf's whole range | at most 25 mV | 6.4454 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.441 mV | ss_hot | integrator | schematic | met |
-| integrator input common mode below vci over vcf's whole range, fixed-seed mismatch | at least -25 mV | -534.59 mV | tt sample 4 | integrator | schematic | missed |
+| integrator input common mode below vci over vcf's whole range, fixed-seed mismatch | at least -25 mV | -18.802 mV | tt sample 5 | integrator | schematic | met |
 | integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7425 ms | ss_hot | pd | schematic | met |
 | slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9065 | ff_hot | biquad | schematic | met |
 | slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9003 | ff_hot | biquad | schematic | met |
+| slave against master time constant R1*C of the core alone, same control voltage, extracted | at least -3, at most 3 % | -1.4711e-07 % | ff_hot | core | schematic | met |
 
 ![Lock at tt](doc/lock_transient.png)
 
