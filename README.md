@@ -97,9 +97,9 @@ of the core, the SystemVerilog model and the datasheet are not built yet (`signo
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs one tune run of
-29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 3.0 CPU-minutes
-(43,500 Newton iterations over 7,374 points) on the schematic, on a machine shared with other
-runs, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
+29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 2.7 CPU-minutes
+(40,700 Newton iterations over 7,298 points) on the schematic, run alone on the machine after the
+final CI run, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
 benches at every corner, and `make results` writes the results table from the last sign-off run.
 `make crossings` runs each block's shortest bench once at the four crossings of the supply,
 temperature and passive ranges, outside CI, and `make crossings-table` prints their table
