@@ -10,23 +10,29 @@ class BenchFileError(ValueError):
     pass
 
 
-def read_figures(path, names):
-    """Every name = value line of path as a float; each of names must be there, nothing else may."""
+def parse_figures(text, names, source, select=None):
+    """Every name = value line of text as a float; each of names must be there. With select, a
+    pattern for the names, other lines are passed over; without it, nothing else may be there."""
     found = {}
-    for line in Path(path).read_text().split("\n"):
+    for line in text.split("\n"):
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if match:
+        if match and (select is None or re.fullmatch(select, match.group(1))):
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise BenchFileError(f"{path}: {line.strip()!r} is not a number") from None
-        elif line.strip():
-            raise BenchFileError(f"{path}: unexpected line {line.strip()!r}")
+                raise BenchFileError(f"{source}: {line.strip()!r} is not a number") from None
+        elif select is None and line.strip():
+            raise BenchFileError(f"{source}: unexpected line {line.strip()!r}")
     if missing := [name for name in names if name not in found]:
-        raise BenchFileError(f"{path} gives no {' '.join(missing)}")
+        raise BenchFileError(f"{source} gives no {' '.join(missing)}")
     if not all(map(math.isfinite, found.values())):
-        raise BenchFileError(f"{path} holds a value that is not finite")
+        raise BenchFileError(f"{source} holds a value that is not finite")
     return found
+
+
+def read_figures(path, names):
+    """Every name = value line of path as a float; each of names must be there, nothing else may."""
+    return parse_figures(Path(path).read_text(), names, path)
 
 
 def read_frequency_table(path, columns, least_rows=10):

@@ -11,6 +11,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_files  # noqa: E402
+
 POINTS = ("1k", "3k")
 STAGES = tuple(f"cm_{side}_{stage}_mv" for side in ("master", "slave") for stage in "absg")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -32,21 +35,12 @@ def seeded(deck, seed):
 
 def read_figures(text, source="log"):
     """Every figure that the match bench prints, as name: float; all must be there and finite."""
-    found = {}
-    for line in text.split("\n"):
-        match = re.fullmatch(r"\s*((?:f0_|cm_|vcm_)\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SpreadError(f"{source}: {line.strip()!r} is not a number") from None
     names = [f"{figure}_{point}" for point in POINTS
              for figure in ("f0_master", "f0_slave", "f0_error_pct", "vcm_mv") + STAGES]
-    if missing := [name for name in names if name not in found]:
-        raise SpreadError(f"{source} gives no {' '.join(missing)}")
-    if not all(map(math.isfinite, found.values())):
-        raise SpreadError(f"{source} holds a value that is not finite")
-    return found
+    try:
+        return bench_files.parse_figures(text, names, source, select=r"(?:f0_|cm_|vcm_)\w+")
+    except bench_files.BenchFileError as error:
+        raise SpreadError(str(error)) from None
 
 
 def spread(values):
