@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/zarza_tune.toml
 
-.PHONY: all setup tune test unit signoff pending arrays cpu-time results reference-level levels match dropout lock-plot crossings crossings-table clean
+.PHONY: all setup tune test unit signoff pending arrays layout layout-png cpu-time results reference-level levels match dropout lock-plot crossings crossings-table clean
 
 all: tune
 
@@ -11,7 +11,7 @@ setup:
 
 # main job: the whole channel locking to a 2 kHz reference at tt, one run that prints its figures;
 # rows that miss are the verdict of make test, so only a run that gave no figures fails here
-tune:
+tune: layout
 	@mkdir -p build
 	@signoff sim $(MAIN) tune --corner tt --at fref=2000 --samples 0 --out build/tune | tee build/tune.txt
 	@grep -q "^tune tt.* settled=" build/tune.txt
@@ -24,7 +24,7 @@ test: unit
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -34,8 +34,25 @@ pending:
 arrays:
 	$(PYTHON) tools/gen_arrays.py
 
+# the drawn core, from the kit's device generators; Magic leaves a failed script at its prompt and
+# exits 0, so the last line that the script prints is what tells a finished run
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	grep "^core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+# the layout's picture for the README, with the kit's layer colours (KLayout's Python module)
+PYTHON_EXE ?= python3
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/core.gds doc/core_layout.png
+
 # points, Newton iterations and CPU time of one tune run at tt, 2 kHz, on one ngspice thread
-cpu-time:
+cpu-time: layout
 	@mkdir -p build
 	signoff sim $(MAIN) tune --corner tt --at fref=2000 --samples 0 --out build/cpu-time > build/cpu-time.txt || true
 	$(PYTHON) tools/cpu_time.py build/cpu-time/spec/tune/tt_fref_*/run.log
@@ -45,13 +62,13 @@ results:
 	$(PYTHON) tools/results_table.py $(CONFIGS)
 
 # tuned f0 at 20 and 40 mV of reference, tt (a record, not a CI gate)
-reference-level:
+reference-level: layout
 	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.02 --samples 0 --out build/reference-level-20
 	signoff sim $(MAIN) tune --corner tt --at fref=2000 --at vref=0.04 --samples 0 --out build/reference-level-40
 
 # level plan: slave levels, fine range, drive and THD, with the noise bench, at every corner (a record)
 LEVEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-levels:
+levels: layout
 	@mkdir -p build/levels
 	@for corner in $(LEVEL_CORNERS); do \
 	  signoff sim $(MAIN) levels --corner $$corner --samples 0 --out build/levels/levels_$$corner | tee build/levels/levels_$$corner.txt; \
@@ -61,7 +78,7 @@ levels:
 # relock after a 10 ms reference dropout at ss_hot, 3 kHz, 20 mV of reference (a record, not a CI gate);
 # SAMPLES=5 adds that many mismatch samples, two runs at a time
 SAMPLES ?= 0
-dropout:
+dropout: layout
 	@mkdir -p build
 	@signoff sim $(MAIN) tune -j 2 --corner ss_hot --at fref=3000 --at vref=0.02 --at tdrop=0.01 \
 	  --samples $(SAMPLES) --out build/dropout | tee build/dropout.txt
@@ -70,7 +87,7 @@ dropout:
 	@grep -q "^relocked = " build/dropout/spec/tune/*/post.log
 
 # master against slave f0 at a frozen vcf, tt: plain, then eight fixed seeds two runs at a time
-match:
+match: layout
 	@mkdir -p build
 	signoff sim $(MAIN) match --corner tt --samples 0 --out build/match > build/match.txt; status=$$?; cat build/match.txt; exit $$status
 	$(PYTHON) tools/match_spread.py build/match/spec/match/tt/run.sp build/match/seeds --seeds 8 --jobs 2 > build/match_spread.txt; \
@@ -85,7 +102,7 @@ CROSSING_CORNERS := ss_cold_vmax ff_hot_vmin ff_rc_high ss_rc_low
 CROSSING_BENCHES := bias biquad core pd startup integrator noise psrr stability
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).txt))
 
-crossings:
+crossings: layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)

@@ -780,6 +780,65 @@ ss_cold. The next step is to make the diode's error common to master and slave r
 smaller: each master op-amp and its twin in the slave can take their pmos bias from one shared
 diode, so that its threshold step moves both biquads alike and cancels in the lock.
 
+Core layout
+-----------
+
+The core is drawn by ``layout/core.tcl`` (``make layout``) from the kit's Magic device generators.
+The MRCs of master and slave sit in one row of pair cells above a routing channel, with the stage
+S resistors at the row's end, and the MIM array fills the area below the channel. The channel
+carries one metal3 track for each port of the core, and each block's metal2 pins drop straight to
+their tracks. The ports are labelled on the tracks at the core's left edge.
+
+Master and slave share every pattern. In an MRC pair cell the four chains of each MRC run in
+rows ordered m s s m, with the g1 and g2 chains mirrored between the two halves, and every row
+spans the same x. Each capacitor group is laid out in m s s m quads along a row, and the
+resistors run m s s m along theirs. The master's and the slave's centroids therefore coincide in
+both directions, and a linear gradient cancels between them. The MIM array has a ring of 136
+dummy units and the MRC cells a dummy row at each end, every terminal on vss. The band switches
+and the band decode sit at the array's left edge.
+
+The sign-off run of ``signoff/zarza_tune_core.toml`` on the drawn core gave zero DRC errors in
+Magic and in the kit's KLayout deck (782 s), an LVS match (119 s) and an extraction of 117 s. The
+core measures 1274 x 1515 um (1.93 mm2) and holds 1088 MIM units of 30 x 30 um (0.98 mm2),
+besides the dummies. On the extracted core the slave's R1*C of stage A is within 0.06 % of the
+master's (core bench), and the tune bench at tt with a 2 kHz reference locks in 12.3 ms with an
+f0 error of -0.33 % and Q of 5.30.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+Latch-up distance in the MRC cells
+  The first pair cells had taps only in their ring, and the kit's KLayout deck flagged diffusion
+  more than 15 um from a tap (LU.2). A tap strip now runs after every group of four rows, between
+  groups, so each group keeps its m s s m symmetry.
+
+Dummy rows left floating
+  The dummy MRC rows were first drawn with no connection. LVS drops shorted and unconnected
+  dummies alike, so it passed, and only the flattened netlist showed them. Every dummy terminal
+  is now tied to vss.
+
+Widths off the drawing grid
+  The schematic's master input MRC (1.537 um) and the shifter's MRCs (0.805 um) are not on the
+  generator's 10 nm step, so the drawn devices came out 0.2 % and 0.6 % wider. Both are now 1.54
+  and 0.81 um in ``tools/gen_arrays.py``, in the shifter too, so that the copy of the shifter's
+  load in the core still matches the shifter.
+
+Two-finger switches
+  The generator's w=10 nf=2 switch leaves its two gate contacts untied. Each band switch is drawn
+  as two 5 um devices with one gate net, which extracts the same as the schematic's nf=2 device.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The extracted core adds capacitance that the schematic's unit model does not hold. Most of it is
+between a group's top and bottom plate wiring and so adds to the integrating capacitor, about 4.6
+pF on 100 pF at stage A's fixed units, equally in master and slave. The largest coupling between
+a master and a slave node is 2.2 pF, between the outputs of the same stage (m_a_p to s_a_p), from
+their plate buses running side by side over the same rows. Both ends are op-amp outputs, and at 2
+kHz and 200 mV it carries about 5.5 nA. The virtual grounds of the same stage couple by 0.5 pF,
+and each output carries 1.7 pF to vss. No run isolates the crosstalk between master and slave
+that these couplings cause; the tune and core benches on the extracted core include it.
+
 Open rows and their attempts
 ----------------------------
 

@@ -4,7 +4,8 @@ Design review findings
 The plan of the channel was reviewed twice before any circuit existed. Each finding below gives
 the failing case, how severe it is, what the design does about it and the run that shows it.
 "None yet" means that no run in the project covers the finding so far. Runs named here are
-benches of ``signoff/zarza_tune.toml`` on the schematic; no layout exists yet.
+benches of ``signoff/zarza_tune.toml``, on the schematic before the core was drawn and on its
+extracted netlist since.
 
 First review
 ------------
@@ -289,3 +290,51 @@ is arithmetic on the first circuit's values.
      - Each Q group is one MRC whose kit devices carry ``m`` and ``mult``, and each capacitor
        group one MIM instance, which keeps each group's mismatch.
      - ``make cpu-time``.
+
+Review of the layout
+--------------------
+
+The drawn core was read in its script, its extracted netlist and its sign-off run. Each case
+names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A process gradient across the core moves the slave's R1*C against the master's, which
+       the loop cannot see.
+     - high
+     - Common-centroid patterns: m s s m rows in the MRC pair cells, m s s m quads of every
+       capacitor group, m s s m resistors. Master and slave centroids coincide in x and y.
+     - No run applies a gradient; the patterns are read in ``layout/core.tcl``. Row
+       ``f0_match`` on the extracted core measures what the wiring leaves (within 0.06 %).
+   * - L2
+     - Wiring capacitance between master and slave nodes couples the reference tone into the
+       slave and loads the two biquads unequally.
+     - medium
+     - Master and slave take the same buses in the same rows. The extraction gives 2.2 pF
+       between the outputs of one stage (m_a_p to s_a_p), 0.5 pF between its virtual grounds,
+       and about 4.6 pF across each fixed group's plates, equal in master and slave.
+     - Row ``f0_match`` and every bench of ``signoff/zarza_tune.toml`` on the extracted core;
+       no run isolates the crosstalk.
+   * - L3
+     - Units at the array's edge see different neighbours and etch than inner ones.
+     - medium
+     - A ring of 136 dummy MIM units and a dummy row at each end of every MRC pair cell and the
+       resistor row, every terminal on vss.
+     - DRC and LVS of ``signoff/zarza_tune_core.toml`` (the dummies are shorted and dropped);
+       no run models edge effects.
+   * - L4
+     - The band switches inject charge into the virtual grounds when a band changes, and their
+       junctions load the switched plates.
+     - low
+     - Switches at the array's edge, off the plate buses; the band is set from the reference
+       frequency, which the chip generates.
+     - Row ``f0_match`` covers band 2's switches in place; no run switches a band while locked.
+

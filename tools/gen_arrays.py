@@ -9,8 +9,8 @@ SHIFTER_SCALE = 4
 # Q units: R2 nine and R_B five identical units, so R_B/R2 = 1.8*VCQ/VCB and Q = 5 at VCQ = VCB
 W_Q = 0.42
 UNITS_R2, UNITS_RB = 9, 5
-W_SHIFTER = 0.805
-W_IN_MASTER = 1.537
+W_SHIFTER = 0.81
+W_IN_MASTER = 1.54
 R_SUM = "sky130_fd_pr__res_high_po w=1 l=460"
 
 STAGES = ["ip", "in", "xa_p", "xa_n", "a_p", "a_n", "xb_p", "xb_n", "b_p", "b_n",

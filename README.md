@@ -79,6 +79,25 @@ from that run's waveforms. The slave follows through its low-pass. The 4 kHz rip
 is the multiplier's output at twice the reference; the low-pass's capacitor returns to vcg, so
 little of it reaches vcfs - vcg.
 
+## Layout
+
+The core (every MRC, capacitor unit, band switch and stage S resistor of master and slave, and
+the copy of the shifter's load) is drawn by `layout/core.tcl` from the kit's Magic device
+generators; `make layout` writes build/layout/core.gds. Master and slave units are interleaved
+in common-centroid patterns, described in the design notes (section Core layout). Every bench of
+both configurations simulates the core's extracted netlist (capacitance only); the rest of the
+channel is still its schematic.
+
+![core layout](doc/core_layout.png)
+
+| figure | value | run |
+|---|---|---|
+| core | 1274 x 1515 um, 1.93 mm2 | `make layout`, and the lvs item of `signoff run signoff/zarza_tune_core.toml` |
+| MIM | 1088 units of 30 x 30 um, 0.98 mm2, and 136 dummy units | `layout/core.tcl` |
+| one extraction (Magic, capacitance) | 117 s | pex item of that `signoff run` |
+| DRC, Magic and KLayout | 782 s | drc item of that `signoff run` |
+| one tune run on the extracted core | CPU_MINUTES | `make cpu-time` |
+
 ## Running it
 
 The project needs ngspice (45 was used), the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
@@ -92,8 +111,9 @@ channel locking to a 2 kHz reference at tt) and the tests:
     make setup tune
     make setup test
 
-The channel has no logic of its own, so it has no logic bench, flow or logic fault. The layout
-of the core, the SystemVerilog model and the datasheet are not built yet (`signoff/pending`).
+The channel has no logic of its own, so it has no logic bench, flow or logic fault. The
+SystemVerilog model and the datasheet are not built yet (`signoff/pending`). Magic, netgen and
+KLayout come with the machine and draw, check and extract the core.
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs one tune run of
@@ -142,6 +162,7 @@ band from the reference frequency that it generates.
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block: ota, mrc, core, shifter, limiter, pd, integrator, bias |
+| layout/ | the core's Magic script |
 | circuit/ | the biquad's op-amps and the top level, which instantiate the cells |
 | benches/ | ngspice decks of the sign-off's benches |
 | tools/ | the array generator and the project's own measurements |
