@@ -5,8 +5,8 @@
 * larger output gate make a pole, so their resistor is a quarter of the unit's.
 xota_a xa_p xa_n a_p a_n vcm iba vdd vss ota drive=4 zero_length=62.5
 xota_b xb_p xb_n b_p b_n vcm ibb vdd vss ota drive=4 zero_length=62.5
-* two units for the output pads' common-mode margin
-xota_s xs_p xs_n s_p s_n vcm ibs vdd vss ota drive=2 zero_length=180
+* two units for the output pads' common-mode margin; the longer nulling resistor puts a zero
+* under the extra pole of the drawn core's load on s_p and s_n
+xota_s xs_p xs_n s_p s_n vcm ibs vdd vss ota drive=2 zero_length=300
 xota_g xg_p xg_n g_p g_n vcm ibg vdd vss ota drive=4
-
 .ends biquad

@@ -96,7 +96,7 @@ channel is still its schematic.
 | MIM | 1088 units of 30 x 30 um, 0.98 mm2, and 136 dummy units | `layout/core.tcl` |
 | one extraction (Magic, capacitance) | 117 s | pex item of that `signoff run` |
 | DRC, Magic and KLayout | 782 s | drc item of that `signoff run` |
-| one tune run on the extracted core | CPU_MINUTES | `make cpu-time` |
+| one tune run on the extracted core | 6.0 CPU-minutes | `make cpu-time`, run beside other simulations |
 
 ## Running it
 
@@ -117,9 +117,11 @@ KLayout come with the machine and draw, check and extract the core.
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs one tune run of
-29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 2.7 CPU-minutes
-(40,700 Newton iterations over 7,298 points) on the schematic, run alone on the machine after the
-final CI run, against 19 CPU-minutes for the first circuit. `make levels` records the level plan's
+29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 6.0 CPU-minutes
+(42,000 Newton iterations over 7,406 points) with the extracted core, against 2.7 CPU-minutes
+(40,700 iterations over 7,298 points) on the schematic before the core was drawn, and 19
+CPU-minutes for the first circuit. The extracted core holds every MRC and MIM unit as its own
+device, where the schematic gives each group one kit instance. `make levels` records the level plan's
 benches at every corner, and `make results` writes the results table from the last sign-off run.
 `make crossings` runs each block's shortest bench once at the four crossings of the supply,
 temperature and passive ranges, outside CI, and `make crossings-table` prints their table
