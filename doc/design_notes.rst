@@ -804,6 +804,18 @@ besides the dummies. On the extracted core the slave's R1*C of stage A is within
 master's (core bench), and the tune bench at tt with a 2 kHz reference locks in 12.3 ms with an
 f0 error of -0.33 % and Q of 5.30.
 
+With the extracted core in every bench, one row that the schematic met is missed. At ss_hot with
+a 1 kHz reference the loop is still pulling in when the window ends, 4.49 % below the reference
+with 12.6 % ripple (sign-off run on a clean clone of commit 6633051). The drawn array adds about
+40 fF of plate wiring to each 30 x 30 um unit, 4.4 % in every capacitor group, so at a given vcf
+f0 falls by that much and the release from VCF_LO starts further below the reference. The reset
+replica and the ``release_level`` figure of the bias bench count the unit's capacitance alone.
+ss_hot already had the slowest pull-in (section Slower pull-in at ss_hot with the single-ended
+integrator), and ``release_level`` stands at 0.942 against at most 0.95 at ff_cold, so raising
+VCF_LO by the wiring's share would break it there. The
+``f0_error`` row stays open until the reset replica and the bias bench both count the array's
+wiring, or the units shrink by its share.
+
 Layout failures
 ~~~~~~~~~~~~~~~
 
@@ -826,6 +838,33 @@ Widths off the drawing grid
 Two-finger switches
   The generator's w=10 nf=2 switch leaves its two gate contacts untied. Each band switch is drawn
   as two 5 um devices with one gate net, which extracts the same as the schematic's nf=2 device.
+
+Stage S margin with the drawn core's load
+  With the extracted core the slave's stage S op-amp kept only 44.9 deg of differential margin at
+  ff_hot (row ``stability_dm``, at least 45), against 48.95 deg on the schematic. Its outputs
+  drive the copy of the shifter's load, whose p and n plate buses run side by side in the same
+  rows of the array, so s_s_p carries 1.1 pF to vcm, 0.67 pF to s_s_n and 0.45 pF to vss beyond
+  the units. The stability bench on the extracted core, for the slave's stage S op-amp, decided
+  the nulling resistor (differential and common-mode margin, deg):
+
+  ============================ ================= =================
+  stage S op-amp               ff_hot            ss_cold
+  ============================ ================= =================
+  two units, 130 um            36.7, 44.6        not run
+  two units, 180 um (before)   44.9, 46.8        53.6, 50.7
+  three units, 180 um          51.2, 50.5        not run
+  two units, 240 um            53.0, 49.5        61.2, 54.0
+  two units, 300 um            58.8, 52.2        64.7, 57.2
+  ============================ ================= =================
+
+  The resistor is now 300 um, which costs no current. The master's stage S op-amp keeps 83.4 deg
+  at ff_hot and 96.8 deg at ss_cold with it.
+
+Stale cells in a rebuilt layout
+  Magic's ``load`` reads a cell from disk when its .mag file exists, so a second ``make layout``
+  in the same build folder drew the new core over the old one. A planted fault that swaps the Q
+  units then extracted with vcq and vcb shorted to the substrate, and only a fresh build folder
+  drew it right. The script now deletes the .mag files of an earlier run before it draws.
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~

@@ -288,7 +288,9 @@ is arithmetic on the first circuit's values.
      - Larger capacitors and fourteen Q units add about 2200 equations.
      - medium
      - Each Q group is one MRC whose kit devices carry ``m`` and ``mult``, and each capacitor
-       group one MIM instance, which keeps each group's mismatch.
+       group one MIM instance, which keeps each group's mismatch. The extracted core gives every
+       unit its own device again, and a tune run takes 6.0 CPU-minutes against 2.7 on the
+       schematic.
      - ``make cpu-time``.
 
 Review of the layout

@@ -4,6 +4,11 @@ set root [pwd]
 set out $root/build/layout
 file mkdir $out
 cd $out
+
+# load reads a cell from disk when its .mag is there, so cells of an earlier run must go first
+foreach stale [glob -nocomplain *.mag] {
+    file delete $stale
+}
 snap internal
 drc off
 
