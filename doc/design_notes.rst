@@ -624,35 +624,37 @@ rows ``function``, ``lock_time``, ``f0_error``, ``q``, ``thd`` and ``power`` wer
 crossings. Nor was ``integrator_input_cm_mismatch``, whose samples are taken at tt. Each run's
 deck was checked for the corner's model sections, temperature and supply.
 
-Every figure below is from ngspice on the schematic at commit 273ba74 (whose cells, circuit and
-benches are those of 486bc39), from one ``make crossings`` run that took 44 minutes on two ngspice
-processes. The figures have the unit of the limit.
+Every figure below is from ngspice at commit 6633051, with the core's extracted netlist in every
+bench that holds the core and every other block's schematic, from one ``make crossings`` run that
+took about 100 minutes on two ngspice processes beside a whole sign-off run. The figures have the
+unit of the limit. The run before the core was drawn (commit 273ba74, schematic, 44 minutes) gave
+the same misses, with noise at 135.9 and 138.7 uVrms.
 
-======================== ============================ ============ =========== =========== =========== ================================
-row                      limit                        ss_cold_vmax ff_hot_vmin ff_rc_high  ss_rc_low   status
-======================== ============================ ============ =========== =========== =========== ================================
-crossover                at most 0.5                  0.42329      0.49628     0.48129     0.43932     met
-release_level            at most 0.95                 0.62625      0.79169     0.50056     0.98574     missed at ss_rc_low
-vcg_impedance            at most 5000 Ohm             1519         1451.1      3449.4      653.98      met
-vcg_buffer_margin_light  at least 45 deg              84.195       82.29       84.042      82.481      met
-vcg_buffer_margin_heavy  at least 45 deg              61.949       57.525      62.568      57.145      met
-q_opamp_error            at least -4, at most 4 %     -0.27589     -1.2386     -1.0671     -0.32262    met
-q_frozen                 at least 4.5, at most 5.5    4.9862       4.9381      4.9466      4.9839      met
-q_vcb_low                at least 4.5, at most 5.5    4.9906       4.9414      4.9519      4.9866      met
-q_vcb_high               at least 4.5, at most 5.5    4.9826       4.9348      4.9417      4.9815      met
-f0_match                 at least -3, at most 3 %     -8.9619e-08  -1.4711e-07 -1.4711e-07 -8.9619e-08 met
-pd_f0_offset             at least -0.5, at most 0.5 % -0.065082    -0.066639   -0.092113   -0.050431   met
-cm_recovery              at most 5 ms                 1.6246       1.1805      1.2239      1.5772      met
-startup                  at least -5, at most 5 %     0            0           0           7.409e-05   met
-integrator_no_tone_high  at least -25, at most 25 mV  10.879       -1.471      -1.884      10.518      met
-integrator_no_tone_low   at least -25, at most 25 mV  -13.889      0.86        0.135       -12.23      met
-integrator_input_cm_high at most 25 mV                5.8791       4.2772      4.2092      6.0721      met
-integrator_input_cm_low  at least -25 mV              -12.448      -10.692     -15.695     -7.7491     met
-noise                    at most 120 uVrms            115.87       135.87      118.24      138.67      missed at ff_hot_vmin, ss_rc_low
-psrr                     at least 50 dB               202.73       203.41      205.92      214.92      met
-stability_dm             at least 45 deg              54.17        48.38       53.29       51.75       met
-stability_cm             at least 45 deg              51.86        48.74       51.27       49.01       met
-======================== ============================ ============ =========== =========== =========== ================================
+======================== ============================ ============ =========== ========== ========= ================================
+row                      limit                        ss_cold_vmax ff_hot_vmin ff_rc_high ss_rc_low status
+======================== ============================ ============ =========== ========== ========= ================================
+crossover                at most 0.5                  0.42329      0.49628     0.48129    0.43932   met
+release_level            at most 0.95                 0.62625      0.79169     0.50056    0.98574   missed at ss_rc_low
+vcg_impedance            at most 5000 Ohm             1519         1451.1      3449.4     653.98    met
+vcg_buffer_margin_light  at least 45 deg              84.195       82.29       84.042     82.481    met
+vcg_buffer_margin_heavy  at least 45 deg              61.949       57.525      62.568     57.145    met
+q_opamp_error            at least -4, at most 4 %     -0.54829     -1.5204     -1.465     -0.65029  met
+q_frozen                 at least 4.5, at most 5.5    4.9726       4.924       4.9267     4.9675    met
+q_vcb_low                at least 4.5, at most 5.5    4.9746       4.9264      4.9343     4.9685    met
+q_vcb_high               at least 4.5, at most 5.5    4.9704       4.9213      4.9198     4.9661    met
+f0_match                 at least -3, at most 3 %     0.044699     0.056119    0.044696   0.056123  met
+pd_f0_offset             at least -0.5, at most 0.5 % -0.065082    -0.066639   -0.092113  -0.050431 met
+cm_recovery              at most 5 ms                 1.6246       1.1805      1.2239     1.5772    met
+startup                  at least -5, at most 5 %     0            0           0          7.409e-05 met
+integrator_no_tone_high  at least -25, at most 25 mV  10.879       -1.471      -1.884     10.518    met
+integrator_no_tone_low   at least -25, at most 25 mV  -13.889      0.86        0.135      -12.23    met
+integrator_input_cm_high at most 25 mV                5.8791       4.2772      4.2092     6.0721    met
+integrator_input_cm_low  at least -25 mV              -12.448      -10.692     -15.695    -7.7491   met
+noise                    at most 120 uVrms            112.81       131.23      115.6      133.34    missed at ff_hot_vmin, ss_rc_low
+psrr                     at least 50 dB               75.394       79.901      73.157     82.197    met
+stability_dm             at least 45 deg              48.96        58.14       63.71      47.54     met
+stability_cm             at least 45 deg              57.01        52.33       55.43      53.54     met
+======================== ============================ ============ =========== ========== ========= ================================
 
 Two rows miss. ``release_level`` reaches 0.986 of the band's lowest reference at ss_rc_low. As
 described under the multiplier current and reset level, the release follows 1/(R*C) of the poly
@@ -662,9 +664,9 @@ cap, and against it ss_rc_low has K 3.9 % lower but a reset dV 8.7 % higher (120
 111.1 mV), so the reset replica overcorrects for K. No circuit was changed for this, and the row
 stays open.
 
-``noise`` misses at ff_hot_vmin and ss_rc_low with 135.9 and 138.7 uVrms. The row is already
-open at the locked corners, and both figures lie below its 148.1 uVrms at ff_cold in the last
-whole sign-off run, so the crossings add no new noise failure. Every other row is met at every crossing.
+``noise`` misses at ff_hot_vmin and ss_rc_low with 131.2 and 133.3 uVrms. The row is already
+open at the locked corners, and both figures lie below its 142.5 uVrms at ff_cold in the whole
+sign-off run of the same commit, so the crossings add no new noise failure. Every other row is met at every crossing.
 
 Reference dropout
 -----------------
@@ -881,23 +883,26 @@ that these couplings cause; the tune and core benches on the extracted core incl
 Open rows and their attempts
 ----------------------------
 
-The rows below stay open after analysis and at least three recorded attempts each. Their best
-and worst figures come from the whole sign-off run on a clean clone of commit 9b8acf8 (schematic,
-38 minutes).
+The rows below stay open after analysis and at least three recorded attempts each, except
+``f0_error``, which the drawn core broke and which has its analysis but no attempt yet (section
+Core layout). Their figures come from the whole sign-off run on a clean clone of commit 6633051,
+with the core's extracted netlist in every bench of the channel.
 
 ==================== ======================================== ========================= ==================
 row                  attempts, in the section named           worst, where              best
 ==================== ======================================== ========================= ==================
-thd                  present point, proposed point, Vov_lo    -34.9 dBc, ss_hot 1 kHz   -37.5 dBc, ff_hot
+thd                  present point, proposed point, Vov_lo    -34.4 dBc, ss_hot 1 kHz   -38.1 dBc, ff_hot
                      at 0.284 V, today's MRC widths (Level
                      plan)
-noise                present point, proposed point in bands   148.1 uVrms, ff_cold      108.8 uVrms,
-                     1 and 2, today's MRC widths (Level plan)                           ss_cold
-function, lock_time  step limit of 1/200, low-pass capacitor  no lock, ss_hot 2 kHz     11.7 ms at tt
-                     to vss, ideal multiplier currents        (2.9 % ripple)
+noise                present point, proposed point in bands   142.5 uVrms, ff_cold      106.1 uVrms
+                     1 and 2, today's MRC widths (Level plan)
+function, lock_time  step limit of 1/200, low-pass capacitor  no lock, ss_hot 2 kHz     12.3 ms at tt
+                     to vss, ideal multiplier currents        (3.8 % ripple)
                      (Slower pull-in at ss_hot)
-f0_error_mismatch    operating-point hold, diode stack, three 9.4 % (3-sigma), 1 kHz    6.5 % at 3 kHz
-                     times the common-mode current, 10/8
+f0_error             none yet (Core layout)                   -4.49 %, ss_hot 1 kHz     within 1.22 % at
+                                                                                        every other point
+f0_error_mismatch    operating-point hold, diode stack, three -3.03 % (mean less three  within -2.01 %
+                     times the common-mode current, 10/8      sigma), 1 kHz             at 3 kHz
                      reference halves, 50/20 diode (Operating
                      point under mismatch, Op-amp common mode
                      under mismatch)

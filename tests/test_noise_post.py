@@ -25,6 +25,21 @@ def test_known_shares(tmp_path):
                                      "opamps_pct": 35, "bias_pct": 2, "other_pct": 12.5}, abs=1e-6)
 
 
+def test_extracted_core_by_device_kind():
+    report = "\n".join([
+        "onoise_total = 1.0000000000e-08",
+        "onoise_total.m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt = 6.0000000000e-09",
+        "onoise_total.m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt.id = 6.0000000000e-09",
+        "onoise_total_r.xcore.x73.rbody = 1.0000000000e-09",
+        "onoise_total_r.xcore.x73.rbody_thermal = 1.0000000000e-09",
+        "onoise_total_r.xcore.x73.rhead = 5.0000000000e-10",
+        "onoise_total.m.xcore.x11.msky130_fd_pr__nfet_01v8 = 5.0000000000e-10",
+        "onoise_total.m.xslave.xota_a.xin.msky130_fd_pr__pfet_01v8 = 2.0000000000e-09",
+    ])
+    assert noise_post.shares(report) == pytest.approx({"mrc_pct": 60, "sum_resistors_pct": 15, "switches_pct": 5,
+                                                       "opamps_pct": 20, "bias_pct": 0, "other_pct": 0}, abs=1e-9)
+
+
 def test_parts_of_a_device_are_not_counted_again():
     assert "xax1.msky130_fd_pr__nfet_01v8_lvt.id" in REPORT and "rinp_thermal" in REPORT
     assert sum(noise_post.shares(REPORT).values()) == pytest.approx(100, abs=1e-9)

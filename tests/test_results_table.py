@@ -10,6 +10,8 @@ from post_run import damaged_copy
 
 HERE = Path(__file__).resolve().parent
 TOOL = HERE.parent / "tools" / "results_table.py"
+sys.path.insert(0, str(TOOL.parent))
+import results_table  # noqa: E402
 CASE = HERE / "cases" / "results_table"
 ARGUMENTS = ["signoff/toy.toml", "runs/toy", "signoff/toy_core.toml", "runs/toy_core"]
 
@@ -66,3 +68,48 @@ def test_missing_table_fails(tmp_path):
     code, _, rows = run(ARGUMENTS, case)
     assert code != 0
     assert rows == []
+
+
+EXTRACTED = ".subckt core a b vss\nX0 a b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=18\nC0 a vss 1.2f\n.ends\n"
+SCHEMATIC = ".subckt core a b vss\nxr a b vss mrc\n.ends core\n"
+DRAWN = [{"cells": ["ota"]}, {"name": "core", "layout": "build/layout/core.gds"}, {"name": "ota"}]
+
+
+def drawn_case(tmp_path, bodies):
+    (tmp_path / "netlists").mkdir(parents=True)
+    (tmp_path / "netlists" / "core.spice").write_text("* extracted\n" + EXTRACTED)
+    for corner, body in bodies.items():
+        run = tmp_path / "spec" / "tune" / corner
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(".subckt ota x y\n.ends\n" + body)
+    return tmp_path / "spec"
+
+
+def test_extracted_core_is_named(tmp_path):
+    folder = drawn_case(tmp_path, {"tt": EXTRACTED, "ss_hot": EXTRACTED})
+    assert results_table.extracted_cells(folder, "tune", DRAWN) == ["core"]
+    assert results_table.extracted_cells(folder, "noise", DRAWN) == []
+
+
+def test_schematic_core_is_not_named(tmp_path):
+    folder = drawn_case(tmp_path, {"tt": SCHEMATIC})
+    assert results_table.extracted_cells(folder, "tune", DRAWN) == []
+
+
+def test_runs_that_disagree_fail(tmp_path):
+    folder = drawn_case(tmp_path, {"tt": EXTRACTED, "ss_hot": SCHEMATIC})
+    with pytest.raises(results_table.TableError, match="only some runs"):
+        results_table.extracted_cells(folder, "tune", DRAWN)
+    folder = drawn_case(tmp_path / "other", {"ss_hot": SCHEMATIC, "tt": EXTRACTED})
+    with pytest.raises(results_table.TableError, match="only some runs"):
+        results_table.extracted_cells(folder, "tune", DRAWN)
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    folder = drawn_case(tmp_path, {"tt": EXTRACTED})
+    (tmp_path / "netlists" / "core.spice").write_text("* extracted, cut short\nX0 a b vss nfet\n")
+    with pytest.raises(results_table.TableError, match="no subcircuit core"):
+        results_table.extracted_cells(folder, "tune", DRAWN)
+    (tmp_path / "netlists" / "core.spice").unlink()
+    with pytest.raises(results_table.TableError, match="no extracted netlist"):
+        results_table.extracted_cells(folder, "tune", DRAWN)

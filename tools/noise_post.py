@@ -6,10 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+# the core by instance name on the schematic, by device kind in its extracted netlist (x0, x1, ...)
 GROUPS = (
-    ("mrc", re.compile(r"^xcore\.xr(?!s[ms])")),
-    ("sum_resistors", re.compile(r"^xcore\.xrs[ms]")),
-    ("switches", re.compile(r"^xcore\.x[sh]")),
+    ("mrc", re.compile(r"^xcore\.(xr(?!s[ms])|x\d+\.msky130_fd_pr__nfet_01v8_lvt$)")),
+    ("sum_resistors", re.compile(r"^xcore\.(xrs[ms]|x\d+\.r(body|head)$)")),
+    ("switches", re.compile(r"^xcore\.(x[sh]|x\d+\.msky130_fd_pr__[np]fet_01v8$)")),
     ("opamps", re.compile(r"^x(slave|master)\.")),
     ("bias", re.compile(r"^xbias\.")),
 )

@@ -90,6 +90,36 @@ def netlist_words(kinds, cells):
     return ", ".join(sorted(words[kind] for kind in kinds))
 
 
+def subcircuit(text, cell):
+    """The lines from .subckt CELL to its .ends, or None."""
+    match = re.search(rf"(?ms)^\.subckt {re.escape(cell)} .*?^\.ends\b[^\n]*", text)
+    return match.group(0) if match else None
+
+
+def extracted_cells(folder, bench, cells):
+    """The drawn cells whose extracted netlist, as signoff wrote it to the configuration's netlists
+    folder, is what every run of the bench simulated. signoff's values.csv calls such a run's
+    netlist the schematic when any other block is still simulated from its schematic."""
+    runs = sorted((Path(folder) / bench).glob("*/cells.spice"))
+    found = []
+    for cell in cells:
+        name = cell.get("name")
+        if not name or not cell.get("layout"):
+            continue
+        netlist = Path(folder).parent / "netlists" / f"{name}.spice"
+        if not netlist.is_file():
+            raise TableError(f"{name} is drawn, but {netlist} holds no extracted netlist")
+        body = subcircuit(netlist.read_text(), name)
+        if body is None:
+            raise TableError(f"{netlist} defines no subcircuit {name}")
+        held = [body in run.read_text() for run in runs]
+        if any(held) and not all(held):
+            raise TableError(f"only some runs of {bench} simulate the extracted {name}")
+        if held and all(held):
+            found.append(name)
+    return found
+
+
 def results(config_path, folders):
     name, rows, cells = read_config(config_path)
     folders = folders or [Path("build/signoff") / name / "spec"]
@@ -121,6 +151,10 @@ def results(config_path, folders):
         if worst and row["name"] not in netlists:
             raise TableError(f"values.csv gives no value of {row['name']}, which table.md gives as {worst}")
         netlist = netlist_words(netlists[row["name"]], cells) if worst else ""
+        if netlist == "schematic":
+            drawn = [name for folder in folders for name in extracted_cells(folder, bench, cells)]
+            if drawn:
+                netlist = f"schematic, {', '.join(sorted(set(drawn)))} extracted"
         status = cells_of_row["Status"].replace(" on the schematic", "")
         lines.append([text, cells_of_row["Limit"] + unit, worst, cells_of_row["Where"], bench, netlist, status])
     return lines

@@ -28,34 +28,39 @@ works at the same overdrive.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), from the whole
-`signoff run` of `.ci/run` on a clean clone, which took 38 minutes on 8 cores. The table is
-written by `make results` (`tools/results_table.py`) from that run's `spec/table.md` and
-`spec/values.csv`; "worst" is the row's worst value as signoff reports it, at the corner and
-reference named beside it. Rows that are not met stand in `signoff/pending` with their best figures.
+Every figure below comes from ngspice, from the whole `signoff run` of a `.ci/run` on a clean
+clone of commit 6633051, whose circuit and benches are those of this commit. The benches of the
+channel simulate the core's extracted netlist (capacitance only) and every other block's
+schematic; signoff's own tables call those runs "schematic", so the netlist column names the
+extracted core from the runs' netlists. The table is written by `make results`
+(`tools/results_table.py`) from each configuration's `spec/table.md` and `spec/values.csv`;
+"worst" is the row's worst value as signoff reports it, at the corner and reference named beside
+it. Rows that are not met stand in `signoff/pending` with their best figures. The core's row comes
+from `signoff run signoff/zarza_tune_core.toml` on the same layout, because that run stopped after
+the channel's configuration.
 
 | row | limit | worst | at | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| whole circuit locks at a 2 kHz reference, typical corner | at least 1 | 1 | tt fref=2000 | tune | schematic | met |
-| whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_hot fref=2000 | tune | schematic | missed |
-| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | 1.7994 % | ss_cold fref=1000 | tune | schematic | met |
-| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % | 9.4094 % | tt fref=1000, 3sigma of 5 samples | tune | schematic | missed |
+| whole circuit locks at a 2 kHz reference, typical corner | at least 1 | 1 | tt fref=2000 | tune | schematic, core extracted | met |
+| whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_hot fref=2000 | tune | schematic, core extracted | missed |
+| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | -4.4881 % | ss_hot fref=1000 | tune | schematic, core extracted | missed |
+| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % | -3.033 % | tt fref=1000, 3sigma of 5 samples | tune | schematic, core extracted | missed |
 | VCF within 1% of its final value, from release at the low rail | at most 20 ms |  |  | tune |  | not measured |
-| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.1044 | ss_cold fref=3000 | tune | schematic | met |
-| differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 206.93 dB | ss_hot | psrr | schematic | met |
+| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.3672 | ff_cold fref=3000 | tune | schematic, core extracted | met |
+| differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 72.293 dB | ss_hot | psrr | schematic, core extracted | met |
 | differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB |  |  | psrr |  | not measured |
-| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.874 dBc | ss_hot fref=1000 | tune | schematic | missed |
-| output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 148.12 uVrms | ff_cold | noise | schematic | missed |
-| supply power while locked at 2 kHz | at most 480 uW | 409.67 uW | tt fref=2000 | tune | schematic | met |
-| least differential loop phase margin over every op-amp in its place | at least 45 deg | 48.95 deg | ff_hot | stability | schematic | met |
-| least common-mode loop phase margin over every op-amp in its place | at least 45 deg | 48.58 deg | ff_hot | stability | schematic | met |
+| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.389 dBc | ss_hot fref=1000 | tune | schematic, core extracted | missed |
+| output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 142.51 uVrms | ff_cold | noise | schematic, core extracted | missed |
+| supply power while locked at 2 kHz | at most 480 uW | 409.73 uW | tt fref=2000 | tune | schematic, core extracted | met |
+| least differential loop phase margin over every op-amp in its place | at least 45 deg | 48.39 deg | ss_cold | stability | schematic, core extracted | met |
+| least common-mode loop phase margin over every op-amp in its place | at least 45 deg | 52.18 deg | ff_hot | stability | schematic, core extracted | met |
 | reference current after a supply ramp, against its settled value | at least -5, at most 5 % | -3.3962e-05 % | ss_hot | startup | schematic | met |
 | model's tuned centre frequency against the transistors', at a 2 kHz reference | at least -2, at most 2 % |  |  | model |  | not measured |
 | worst slave centre-frequency error over the model's full-range lock sweep | at least -3, at most 3 % |  |  | model |  | not measured |
 | dynamic range from the model | at least 64 dB |  |  | model |  | not measured (stretch) |
-| slave Q against the ideal equation's Q from the MRC conductances, vcf mid-range: finite op-amp gain | at least -4, at most 4 % | -1.9342 % | ff_hot | biquad | schematic | met |
+| slave Q against the ideal equation's Q from the MRC conductances, vcf mid-range: finite op-amp gain | at least -4, at most 4 % | -2.0098 % | ff_hot | biquad | schematic, core extracted | met |
 | f0 offset caused by the phase detector's and integrator's DC phase error | at least -0.5, at most 0.5 % | -0.067242 % | ff_hot | pd | schematic | met |
-| slave Q with vcf frozen mid-range, VCQ = VCB = 0.25 V | at least 4.5, at most 5.5 | 4.9033 | ff_hot | biquad | schematic | met |
+| slave Q with vcf frozen mid-range, VCQ = VCB = 0.25 V | at least 4.5, at most 5.5 | 4.8995 | ff_hot | biquad | schematic, core extracted | met |
 | loop crossover over w0/(2Q) at 1, 2 and 3 kHz, from the bias cell's multiplier current, K and dV, with the multiplier's triangle gain | at most 0.5 | 0.49786 | ff_hot | bias | schematic | met |
 | f0 at VCF_LO over the band's lowest reference, worst band | at most 0.95 | 0.94151 | ff_cold | bias | schematic | met |
 | vcg output impedance at 2 kHz with 272 pF of gates | at most 5000 Ohm | 2384.3 Ohm | ss_hot | bias | schematic | met |
@@ -67,17 +72,9 @@ reference named beside it. Rows that are not met stand in `signoff/pending` with
 | integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.441 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode below vci over vcf's whole range, fixed-seed mismatch | at least -25 mV | -18.802 mV | tt sample 5 | integrator | schematic | met |
 | integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7425 ms | ss_hot | pd | schematic | met |
-| slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9065 | ff_hot | biquad | schematic | met |
-| slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9003 | ff_hot | biquad | schematic | met |
-| slave against master time constant R1*C of the core alone, same control voltage, extracted | at least -3, at most 3 % | -1.4711e-07 % | ff_hot | core | schematic | met |
-
-![Lock at tt](doc/lock_transient.png)
-
-The plot shows dV at the master and at the slave while the loop locks to a 2 kHz reference at tt
-(tune bench, schematic, the run that `make cpu-time` measures), drawn by `tools/plot_lock.py`
-from that run's waveforms. The slave follows through its low-pass. The 4 kHz ripple on the master
-is the multiplier's output at twice the reference; the low-pass's capacitor returns to vcg, so
-little of it reaches vcfs - vcg.
+| slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9013 | ff_hot | biquad | schematic, core extracted | met |
+| slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.8974 | ff_hot | biquad | schematic, core extracted | met |
+| slave against master time constant R1*C of the core alone, same control voltage, extracted | at least -3, at most 3 % | 0.056119 % | ff_hot | core | extracted layout | met |
 
 ## Layout
 
@@ -116,7 +113,10 @@ SystemVerilog model and the datasheet are not built yet (`signoff/pending`). Mag
 KLayout come with the machine and draw, check and extract the core.
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. `make cpu-time` runs one tune run of
+configuration in `signoff/`, and prints `signoff/pending`. With the extracted core a whole `.ci/run` takes longer than
+before: the run of commit 6633051 spent 77 minutes on 8 cores up to the end of the channel's
+configuration, with two crossing runs beside it, and the core's configuration took 13 minutes
+for DRC and about 4 for LVS and extraction when run alone. `make cpu-time` runs one tune run of
 29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 6.0 CPU-minutes
 (42,000 Newton iterations over 7,406 points) with the extracted core, against 2.7 CPU-minutes
 (40,700 iterations over 7,298 points) on the schematic before the core was drawn, and 19
