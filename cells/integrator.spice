@@ -3,7 +3,7 @@
 * bias and amplifier
 * vcf is the amplifier's own output, so nothing swings near a sense with no headroom, and inp and inn sit at vci
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xamplifier inp inn vcf ibias vdd vss integrator_amplifier
+xamplifier inp inn vcf ampbias vdd vss integrator_amplifier
 
 * integrating capacitors, 98 pF each
 * vcf carries the whole differential current, so 98 pF keeps the gain of 49 pF a side with half of it.
@@ -38,10 +38,19 @@ xthreshdiode thresh thresh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0
 * reset switches
 xrstinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrstoff downgate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rst pins both inputs at vci and vcf at vcflo, so the capacitors hold their release charge from
+* the first volts of a supply ramp. The amplifier's tail is off meanwhile, because vcflo's follower
+* sources only 0.5 uA and would lose to it.
+xrstinp inp rst vci vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstinn inn rst vci vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstvcfn vcf rst vcflo vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstvcfp vcf rstb vcflo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsttail ampbias rstb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsttailoff ampbias rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* low clamp: below vcflo the up side sinks from inn, and with rst the down side also sinks from inp above vcflo
-* each side's diode takes only the pair current above the threshold source, so its sink is off until the crossing
+* low clamp: below vcflo it sinks from inn
+* the diode takes only the pair current above the threshold source, so the sink is off until the crossing;
+* the vcf side keeps a load of the same kind, so that the pair splits its tail as when the threshold was set
 xlowtail1 lowtail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlowtail2 lowtail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlowref updiode vcflo lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,11 +65,6 @@ xupgatediode upgate upgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.
 xupsink inn upgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdowndiode downdiode downdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownsource downdiode thresh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdowncopy downgate downdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdownbleed1 downgate ibias downbleed vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdownbleed2 downbleed ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdowngatediode downgate downgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdownsink inp downgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * high clamp: above vcfhi it sinks from inp
 xhightail1 hightail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

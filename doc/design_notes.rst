@@ -598,6 +598,67 @@ change the ramp. With ideal currents the integrator bench gives the expected 111
 the loss appears only with the multiplier's switched currents. The cause is not yet found, and
 the rows ``function`` and ``lock_time`` stay open at ss_hot.
 
+Channel from a supply ramp
+--------------------------
+
+The tune bench starts from ngspice's operating point at full supply, and the startup bench ramps
+the bias cell alone, so no bench powered the whole channel up until the ``powerup`` bench was
+added. It ramps vdd from 0 V in 100 us or 2 ms with no initial condition on any node, holds rst
+for the pin table's least 1 ms after the ramp, and then runs the tune bench's lock window and
+ring-down at a 2 kHz reference. With the earlier integrator the run at tt failed (powerup, tt,
+100 us ramp, extracted core). vcf was 855 mV under VCF_LO when rst fell, dV at both biquads was
+negative from the end of the ramp to about 7 ms, and the slave ended latched with 587 mV of DC
+across its outputs, so it never rang down.
+
+During the ramp inp stayed near 0 V on its 98 pF return capacitor while inn followed vcf through
+the feedback capacitor, so the amplifier drove vcf down. Only the input common-mode loop, at about
+0.3 V/ms, and the low clamp's reset sinks of a few nA could bring it back. With vcf and vcfs below
+vcg every MRC that they tune has its crossed devices conducting more than its straight ones, a
+negative resistance, and the shifter and the slave's stage A latched.
+
+rst now sets the integrator's charges directly. Switches pin inp and inn at vci and vcf at vcflo,
+and a switch in the amplifier's bias line turns its tail off, because vcflo's follower sources
+only 0.5 uA. The low clamp's reset side, which sank from inp while rst was high, is removed. After
+either ramp vcf and vcfs are 1.3 to 1.7 mV below VCF_LO when rst falls, and the slave ends within
+-1.13 to +0.61 % of the reference at every corner (powerup, extracted core). The loop locks in
+14.5 to 15.2 ms at tt, 7.7 to 7.9 ms at ff_cold and 9.5 to 9.7 ms at ff_hot.
+
+For 70 to 130 us after the end of a 100 us ramp dV is still negative, by up to 248 mV at ss_cold,
+because vcflo's follower charges about 350 pF of vcf, vcfs and the feedback capacitor while vcg
+comes up on its own buffer. No stage stays latched. In runs of the first 1.5 ms at every corner
+(the powerup deck cut short, schematic core) the differential outputs of the slave's stages, the
+master's stages A and S and the shifter are all within 90 mV when rst falls, with the tones on.
+After a 2 ms ramp dV stays above 93 mV from the end of the ramp (``reset_dv_least_mv``).
+
+The exact release costs pull-in time. The earlier clamp let the loop run inside its dead band
+while rst was high, so the tune bench released vcf 8.0 mV above VCF_LO at ss_cold and locked in
+18.3 ms (tune, ss_cold, 2 kHz, extracted core, before this change). Released at VCF_LO, dV at the
+slave in the same run comes within 1 % of its final value only 21.8 ms after release, and after
+the 100 us power-up 22.7 ms (both read to the end of the run, past the lock window), so rows
+``function`` and ``lock_time`` now miss at ss_cold as they do at ss_hot. At ss_hot, where the
+release lies lowest, the 1 kHz run ends 17.4 % below the reference, and the 2 and 3 kHz runs give
+Q of 5.59 and 5.66 while vcfs still rises through the ring-down (tune, sign-off run of this
+revision), so ``q`` misses there too. A higher reset level
+would buy the time at ss_cold and cost the release margin at ff_cold, where the release already
+lies at 0.942 of the band's lowest reference with 111.1 mV of reset dV (bias, ff_cold):
+
+===================================== ============================ ==============================
+reset level                           ss_cold, 2 kHz: lock (tune)  ff_cold: release_level (bias)
+===================================== ============================ ==============================
+VCF_LO, as rst now holds it           21.8 ms                      0.942
+VCF_LO + 8 mV, the earlier release    18.3 ms                      1.010, computed as 0.942 times
+                                                                   119.1/111.1
+===================================== ============================ ==============================
+
+The reset level therefore stays at VCF_LO. Three aids that would keep the loop running while rst
+is high, as the earlier clamp did, were tried on the first 1.5 ms of the powerup deck (100 us ramp,
+every corner, schematic core) and dropped. Long switches from both inputs to vci, with the low
+clamp's up side 25 times stronger during rst, dragged vci itself down to 0.1 V. Balancing sources 30
+times stronger during rst, with the same up side, left vcf 190 to 356 mV above VCF_LO when rst fell.
+A down side 25 times stronger as well left the inputs unsettled and vcf up to 139 mV from VCF_LO.
+Only a release that follows the reference across the corners (row ``release_tracking``) closes the
+lock at ss_cold.
+
 Crossings
 ---------
 
@@ -884,34 +945,35 @@ Open rows and their attempts
 ----------------------------
 
 The rows below stay open after analysis and at least three recorded attempts each, except
-``f0_error``, which the drawn core broke and which has its analysis but no attempt yet (section
-Core layout). Their figures come from the whole sign-off run on a clean clone of commit 6633051,
-with the core's extracted netlist in every bench of the channel.
+``f0_error`` and ``q``, which have their analysis but no attempt of their own yet (sections Core
+layout and Channel from a supply ramp). Their figures come from the whole sign-off run of the
+channel's configuration on the circuit of this revision, with the core's extracted netlist in every
+bench of the channel.
 
 ==================== ======================================== ========================= ==================
 row                  attempts, in the section named           worst, where              best
 ==================== ======================================== ========================= ==================
-thd                  present point, proposed point, Vov_lo    -34.4 dBc, ss_hot 1 kHz   -38.1 dBc, ff_hot
+thd                  present point, proposed point, Vov_lo    -35.1 dBc, ss_cold 1 kHz  -38.1 dBc, ff_hot
                      at 0.284 V, today's MRC widths (Level
                      plan)
 noise                present point, proposed point in bands   142.5 uVrms, ff_cold      106.1 uVrms
                      1 and 2, today's MRC widths (Level plan)
-function, lock_time  step limit of 1/200, low-pass capacitor  no lock, ss_hot 2 kHz     12.3 ms at tt
-                     to vss, ideal multiplier currents        (3.8 % ripple)
-                     (Slower pull-in at ss_hot)
-f0_error             none yet (Core layout)                   -4.49 %, ss_hot 1 kHz     within 1.22 % at
+function, lock_time  step limit of 1/200, low-pass capacitor  no lock, ss_cold and      7.7 ms at ff_cold,
+                     to vss, ideal multiplier currents        ss_hot 2 kHz              14.5 ms at tt
+                     (Slower pull-in at ss_hot); reset level
+                     against release margin (Channel from a
+                     supply ramp)
+q                    none yet (Channel from a supply ramp)    5.66, ss_hot 3 kHz        5.11 to 5.34 where
+                                                                                        the loop settles
+f0_error             none yet (Core layout)                   -17.42 %, ss_hot 1 kHz    within 1.11 % at
                                                                                         every other point
-f0_error_mismatch    operating-point hold, diode stack, three -3.03 % (mean less three  within -2.01 %
-                     times the common-mode current, 10/8      sigma), 1 kHz             at 3 kHz
-                     reference halves, 50/20 diode (Operating
-                     point under mismatch, Op-amp common mode
-                     under mismatch)
 psrr_mismatch        six operating-point attempts (PSRR       no figure                 no figure
                      bench's DC hold)
 ==================== ======================================== ========================= ==================
 
 THD and noise pull against each other through F, and the level plan finds no point that meets
-both at every corner without automatic band selection. The f0 spread under mismatch comes from
-the op-amps' pmos bias diodes, and the next change is a diode shared by each master op-amp and
-its slave twin.
+both at every corner without automatic band selection. ``f0_error_mismatch`` is met in the same
+run at -2.96 % (mean less three sigma, 1 kHz), with three of the five 1 kHz samples still pulling
+in when the window ends. Its spread comes from the op-amps' pmos bias diodes, and a diode shared by
+each master op-amp and its slave twin is the next change if it opens again.
 

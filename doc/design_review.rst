@@ -340,3 +340,21 @@ names the run that covers it.
        frequency, which the chip generates.
      - Row ``f0_match`` covers band 2's switches in place; no run switches a band while locked.
 
+
+Review of the power-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - From a supply ramp the integrator drives vcf under vcg, and the shifter and slave latch.
+     - high
+     - rst pins the integrator's inputs at vci and vcf at VCF_LO.
+     - ``powerup`` bench, rows ``powerup_*``.

@@ -53,6 +53,7 @@ def test_far_from_reference_is_not_settled(tmp_path):
     assert code == 0
     assert figures["f0_error_pct"] == pytest.approx(5.0, abs=0.05)
     assert figures["settled"] == 0
+    assert "lock_ms" not in figures
 
 
 def test_small_signal_f0_below_twenty_millivolts(tmp_path):
@@ -64,11 +65,15 @@ def test_small_signal_f0_below_twenty_millivolts(tmp_path):
     assert figures["f0_large_hz"] > figures["f0_hz"]
 
 
-def test_no_small_signal_ring_fails(tmp_path):
+def test_no_small_signal_ring_is_not_settled_and_has_no_f0(tmp_path):
     write_run(tmp_path, q=40, periods=8)
     code, figures = run(tmp_path)
-    assert code != 0
+    assert code == 0
+    assert figures["ring_down"] == 0
+    assert figures["settled"] == 0
     assert "f0_error_pct" not in figures
+    assert "q" not in figures
+    assert "lock_ms" not in figures
 
 
 def test_slow_lock_prints_no_lock_time(tmp_path):
@@ -195,3 +200,55 @@ def test_garbled_or_missing_input_fails(tmp_path, damage):
         (tmp_path / "tune.dat").unlink()
     code, _ = run(tmp_path)
     assert code != 0
+
+
+def write_powerup_run(folder, slave_dip=-0.03, master_dip=-0.01, columns="time dvs dvm vout isup lom los"):
+    """A lock after a 0.1 ms supply ramp and a 1 ms reset: vcf and vcfs 3 and -2 mV from VCF_LO as rst
+    falls, and each dV dipping by its own amount after the ramp ends."""
+    write_run(folder, log_extra="tramp = 1.000000e-04\n")
+    tramp, trel = 0.1e-3, 0.2e-3
+    data = np.loadtxt(folder / "tune.dat", skiprows=1)
+    times = data[:, 0]
+    dip = np.where((times > tramp) & (times < trel), np.sin(math.pi * (times - tramp) / (trel - tramp)), 0)
+    data[:, 1] += slave_dip * dip
+    data[:, 2] += master_dip * dip
+    released = times > trel + 10e-6
+    lom = np.where(released, 0.05, 0.003)
+    los = np.where(released, 0.04, -0.002)
+    wanted = columns.split()
+    table = {"time": times, "dvs": data[:, 1], "dvm": data[:, 2], "vout": data[:, 3], "isup": data[:, 4],
+             "lom": lom, "los": los}
+    np.savetxt(folder / "tune.dat", np.column_stack([table[name] for name in wanted]), header=columns, comments="")
+
+
+def test_release_known_answer(tmp_path):
+    write_powerup_run(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["release_mv"] == pytest.approx(3, abs=0.1)
+    assert figures["release_slave_mv"] == pytest.approx(-2, abs=0.1)
+    assert figures["reset_dv_least_mv"] == pytest.approx(100 - 30, abs=1)
+    assert figures["settled"] == 1
+
+
+@pytest.mark.parametrize("slave_dip, master_dip, least", [(-0.03, -0.01, 70), (-0.01, -0.12, -20)])
+def test_reset_dv_least_takes_the_lower_of_master_and_slave(tmp_path, slave_dip, master_dip, least):
+    write_powerup_run(tmp_path, slave_dip=slave_dip, master_dip=master_dip)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["reset_dv_least_mv"] == pytest.approx(least, abs=1.5)
+
+
+def test_tune_run_without_release_columns_prints_no_release_figures(tmp_path):
+    write_run(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert "release_mv" not in figures
+
+
+@pytest.mark.parametrize("columns", ["time dvs dvm vout isup lom", "time dvs dvm vout isup los lom"])
+def test_release_columns_come_both_in_order(tmp_path, columns):
+    write_powerup_run(tmp_path, columns=columns)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "release_mv" not in figures

@@ -15,15 +15,16 @@ SMALL_SIGNAL_V = 0.02
 RING_PERIODS = 4
 RING_PERIODS_LEAST = 3
 COLUMNS = ("time", "dvs", "dvm", "vout", "isup")
+RELEASE_COLUMNS = ("lom", "los")
 
 
 def read_parameters(log):
     found = {}
-    for name in ("fref", "toff", "trel", "vdd", "tcut", "tback"):
+    for name in ("fref", "toff", "trel", "vdd", "tramp", "tcut", "tback"):
         match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
         if match:
             found[name] = float(match[-1])
-        elif name not in ("tcut", "tback"):
+        elif name not in ("tramp", "tcut", "tback"):
             raise measure.MeasureError(f"run.log gives no {name}")
     if ("tcut" in found) != ("tback" in found):
         raise measure.MeasureError("run.log gives only one of tcut and tback")
@@ -33,13 +34,16 @@ def read_parameters(log):
 
 
 def read_waves(path):
+    """Columns by name; the release columns (vcf and vcfs less VCF_LO) come both or not at all."""
     lines = Path(path).read_text().split("\n")
-    if not lines or lines[0].split() != list(COLUMNS):
-        raise measure.MeasureError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    names = lines[0].split() if lines else []
+    if names not in (list(COLUMNS), list(COLUMNS + RELEASE_COLUMNS)):
+        raise measure.MeasureError(f"{path} does not start with the columns {' '.join(COLUMNS)}, "
+                                   f"optionally followed by {' '.join(RELEASE_COLUMNS)}")
     data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
+    if data.shape[1] != len(names) or data.shape[0] < 100:
         raise measure.MeasureError(f"{path} holds too few rows or the wrong columns")
-    return dict(zip(COLUMNS, data.T))
+    return dict(zip(names, data.T))
 
 
 def small_signal_window(t, vout, toff, fref, level=SMALL_SIGNAL_V):
@@ -88,6 +92,18 @@ def dropout_figures(parameters, waves, relock_at):
     return result
 
 
+def release_figures(parameters, waves):
+    """vcf and vcfs against VCF_LO as rst falls, and the least dV of either from the supply's end of ramp."""
+    t, trel = waves["time"], parameters["trel"]
+    _, dvs = measure.resample(t, waves["dvs"], parameters.get("tramp", 0.0), trel, 2000)
+    _, dvm = measure.resample(t, waves["dvm"], parameters.get("tramp", 0.0), trel, 2000)
+    return {
+        "release_mv": float(np.interp(trel, t, waves["lom"])) * 1e3,
+        "release_slave_mv": float(np.interp(trel, t, waves["los"])) * 1e3,
+        "reset_dv_least_mv": float(min(dvs.min(), dvm.min())) * 1e3,
+    }
+
+
 def figures(parameters, waves):
     fref, toff, trel, vdd = (parameters[name] for name in ("fref", "toff", "trel", "vdd"))
     t = waves["time"]
@@ -98,19 +114,32 @@ def figures(parameters, waves):
     locked_at, lock_final = lock(t, waves["dvs"], trel, lock_stop, fref)
     settled_at, final = lock(t, waves["dvs"], parameters["tback"], toff, fref) if dropout else (locked_at, lock_final)
 
-    f0, q = measure.ringdown(t, waves["vout"], *small_signal_window(t, waves["vout"], toff, fref), fref)
     f0_large, q_large = measure.ringdown(t, waves["vout"], toff + 1 / fref, toff + 4 / fref, fref)
-    error = (f0 - fref) / fref * 100
     tone = measure.harmonics(t, waves["vout"], toff - 10 / fref, 10, fref)
     steady = (toff - 10 / fref, toff)
-    result = {
-        "settled": int(settled_at is not None and abs(error) <= 3),
-        "f0_error_pct": error,
-        "f0_hz": f0,
-        "q": q,
-        "f0_large_hz": f0_large,
-        "q_large": q_large,
-        "f0_shift_pct": (f0_large - f0) / f0 * 100,
+    result = {"f0_large_hz": f0_large, "q_large": q_large}
+
+    # a slave that never rings down below the small-signal level (latched or oscillating) has no
+    # small-signal f0, so those rows go unmeasured; a loop resting anywhere but the reference, on a
+    # clamp say, holds dv still without a lock, so lock time and settled also ask for f0 within 3 %
+    reached = False
+    try:
+        f0, q = measure.ringdown(t, waves["vout"], *small_signal_window(t, waves["vout"], toff, fref), fref)
+    except measure.MeasureError as failure:
+        print(f"tune_post: {failure}", file=sys.stderr)
+        result |= {"ring_down": 0, "settled": 0}
+    else:
+        error = (f0 - fref) / fref * 100
+        reached = abs(error) <= 3
+        result |= {
+            "ring_down": 1,
+            "settled": int(settled_at is not None and reached),
+            "f0_error_pct": error,
+            "f0_hz": f0,
+            "q": q,
+            "f0_shift_pct": (f0_large - f0) / f0 * 100,
+        }
+    result |= {
         "thd_dbc": measure.thd_dbc(tone),
         "out_mv": tone[0] * 1e3,
         "power_uw": measure.average(t, waves["isup"], *steady) * vdd * 1e6,
@@ -119,11 +148,13 @@ def figures(parameters, waves):
         "dvs_final_mv": final * 1e3,
         "dvm_final_mv": measure.average(t, waves["dvm"], *steady) * 1e3,
     }
-    if locked_at is not None:
+    if locked_at is not None and reached:
         result["lock_ms"] = (locked_at - trel) * 1e3
         result["dvs_lock_mv"] = float(np.interp(locked_at, t, waves["dvs"])) * 1e3
     if dropout:
         result |= dropout_figures(parameters, waves, settled_at)
+    if "lom" in waves:
+        result |= release_figures(parameters, waves)
     return result
 
 

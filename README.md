@@ -28,53 +28,64 @@ works at the same overdrive.
 
 ## Results
 
-Every figure below comes from ngspice, from the whole `signoff run` of a `.ci/run` on a clean
-clone of commit 6633051, whose circuit and benches are those of this commit. The benches of the
-channel simulate the core's extracted netlist (capacitance only) and every other block's
-schematic; signoff's own tables call those runs "schematic", so the netlist column names the
+Every figure below comes from ngspice. The channel's rows come from one whole `signoff run
+signoff/zarza_tune.toml` on the circuit and benches of this revision, and the core's row from
+`signoff run signoff/zarza_tune_core.toml` on the same layout, which this revision leaves as it was. The
+benches of the channel simulate the core's extracted netlist (capacitance only) and every other
+block's schematic; signoff's own tables call those runs "schematic", so the netlist column names the
 extracted core from the runs' netlists. The table is written by `make results`
 (`tools/results_table.py`) from each configuration's `spec/table.md` and `spec/values.csv`;
 "worst" is the row's worst value as signoff reports it, at the corner and reference named beside
-it. Rows that are not met stand in `signoff/pending` with their best figures. The core's row comes
-from `signoff run signoff/zarza_tune_core.toml` on the same layout, because that run stopped after
-the channel's configuration.
+it. Rows that are not met stand in `signoff/pending` with their best figures.
 
 | row | limit | worst | at | bench | netlist | status |
 |---|---|---|---|---|---|---|
 | whole circuit locks at a 2 kHz reference, typical corner | at least 1 | 1 | tt fref=2000 | tune | schematic, core extracted | met |
-| whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_hot fref=2000 | tune | schematic, core extracted | missed |
-| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | -4.4881 % | ss_hot fref=1000 | tune | schematic, core extracted | missed |
-| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % | -3.033 % | tt fref=1000, 3sigma of 5 samples | tune | schematic, core extracted | missed |
+| whole circuit locks at a 2 kHz reference | at least 1 | 0 | ss_cold fref=2000 | tune | schematic, core extracted | missed |
+| slave centre frequency against the reference, after tuning | at least -3, at most 3 % | -17.422 % | ss_hot fref=1000 | tune | schematic, core extracted | missed |
+| slave centre frequency against the reference, fixed-seed mismatch | at least -3, at most 3 % | -2.9645 % | tt fref=1000, 3sigma of 5 samples | tune | schematic, core extracted | met |
 | VCF within 1% of its final value, from release at the low rail | at most 20 ms |  |  | tune |  | not measured |
-| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.3672 | ff_cold fref=3000 | tune | schematic, core extracted | met |
+| slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.6579 | ss_hot fref=3000 | tune | schematic, core extracted | missed |
 | differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 72.293 dB | ss_hot | psrr | schematic, core extracted | met |
 | differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB |  |  | psrr |  | not measured |
-| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -34.389 dBc | ss_hot fref=1000 | tune | schematic, core extracted | missed |
+| THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -35.086 dBc | ss_cold fref=1000 | tune | schematic, core extracted | missed |
 | output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 142.51 uVrms | ff_cold | noise | schematic, core extracted | missed |
-| supply power while locked at 2 kHz | at most 480 uW | 409.73 uW | tt fref=2000 | tune | schematic, core extracted | met |
+| supply power while locked at 2 kHz | at most 480 uW | 409.67 uW | tt fref=2000 | tune | schematic, core extracted | met |
 | least differential loop phase margin over every op-amp in its place | at least 45 deg | 48.39 deg | ss_cold | stability | schematic, core extracted | met |
 | least common-mode loop phase margin over every op-amp in its place | at least 45 deg | 52.18 deg | ff_hot | stability | schematic, core extracted | met |
 | reference current after a supply ramp, against its settled value | at least -5, at most 5 % | -3.3962e-05 % | ss_hot | startup | schematic | met |
 | model's tuned centre frequency against the transistors', at a 2 kHz reference | at least -2, at most 2 % |  |  | model |  | not measured |
 | worst slave centre-frequency error over the model's full-range lock sweep | at least -3, at most 3 % |  |  | model |  | not measured |
 | dynamic range from the model | at least 64 dB |  |  | model |  | not measured (stretch) |
+| whole circuit locks at a 2 kHz reference after a supply ramp from 0 V | at least 1 | 0 | ss_cold tramp=0.0001 | powerup | schematic, core extracted | missed |
+| VCF within 1% of its final value, from release after a supply ramp | at most 20 ms |  |  | powerup |  | not measured |
+| slave centre frequency against a 2 kHz reference, tuned after a supply ramp | at least -3, at most 3 % | -1.1336 % | ff_hot tramp=0.0001 | powerup | schematic, core extracted | met |
+| vcf less VCF_LO as rst falls, 1 ms after a supply ramp | at least -5, at most 5 mV | -1.7128 mV | tt tramp=0.002 | powerup | schematic, core extracted | met |
+| vcfs less VCF_LO as rst falls, 1 ms after a supply ramp | at least -5, at most 5 mV | -1.7133 mV | tt tramp=0.002 | powerup | schematic, core extracted | met |
 | slave Q against the ideal equation's Q from the MRC conductances, vcf mid-range: finite op-amp gain | at least -4, at most 4 % | -2.0098 % | ff_hot | biquad | schematic, core extracted | met |
-| f0 offset caused by the phase detector's and integrator's DC phase error | at least -0.5, at most 0.5 % | -0.067242 % | ff_hot | pd | schematic | met |
+| f0 offset caused by the phase detector's and integrator's DC phase error | at least -0.5, at most 0.5 % | -0.07654 % | ff_hot | pd | schematic | met |
 | slave Q with vcf frozen mid-range, VCQ = VCB = 0.25 V | at least 4.5, at most 5.5 | 4.8995 | ff_hot | biquad | schematic, core extracted | met |
 | loop crossover over w0/(2Q) at 1, 2 and 3 kHz, from the bias cell's multiplier current, K and dV, with the multiplier's triangle gain | at most 0.5 | 0.49786 | ff_hot | bias | schematic | met |
 | f0 at VCF_LO over the band's lowest reference, worst band | at most 0.95 | 0.94151 | ff_cold | bias | schematic | met |
 | vcg output impedance at 2 kHz with 272 pF of gates | at most 5000 Ohm | 2384.3 Ohm | ss_hot | bias | schematic | met |
 | vcg buffer loop phase margin into 50 pF | at least 45 deg | 82.149 deg | ff_cold | bias | schematic | met |
 | vcg buffer loop phase margin into 300 pF | at least 45 deg | 56.613 deg | ff_cold | bias | schematic | met |
-| vcf against VCF_HI with no reference tone and the multiplier's offset pulling up | at least -25, at most 25 mV | 12.399 mV | ss_hot | integrator | schematic | met |
-| vcf against VCF_LO with no reference tone and the multiplier's offset pulling down | at least -25, at most 25 mV | -13.511 mV | ss_hot | integrator | schematic | met |
-| integrator input common mode above vci, worst over vcf's whole range | at most 25 mV | 6.4454 mV | ss_hot | integrator | schematic | met |
-| integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.441 mV | ss_hot | integrator | schematic | met |
+| vcf against VCF_HI with no reference tone and the multiplier's offset pulling up | at least -25, at most 25 mV | 12.402 mV | ss_hot | integrator | schematic | met |
+| vcf against VCF_LO with no reference tone and the multiplier's offset pulling down | at least -25, at most 25 mV | -13.507 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode above vci, worst over vcf's whole range | at most 25 mV | 6.4456 mV | ss_hot | integrator | schematic | met |
+| integrator input common mode below vci, worst over vcf's whole range | at least -25 mV | -17.444 mV | ss_hot | integrator | schematic | met |
 | integrator input common mode below vci over vcf's whole range, fixed-seed mismatch | at least -25 mV | -18.802 mV | tt sample 5 | integrator | schematic | met |
-| integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7425 ms | ss_hot | pd | schematic | met |
+| integrator input common mode back within 10 mV of vci after a 0.3 V displacement | at most 5 ms | 1.7417 ms | ss_hot | pd | schematic | met |
 | slave Q at VCQ = VCB = 0.20 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.9013 | ff_hot | biquad | schematic, core extracted | met |
 | slave Q at VCQ = VCB = 0.30 V, vcf frozen mid-range | at least 4.5, at most 5.5 | 4.8974 | ff_hot | biquad | schematic, core extracted | met |
 | slave against master time constant R1*C of the core alone, same control voltage, extracted | at least -3, at most 3 % | 0.056119 % | ff_hot | core | extracted layout | met |
+
+The powerup rows start the whole channel from 0 V with no initial condition, through a supply
+ramp of 100 us or 2 ms, and hold rst for 1 ms after the ramp. rst holds vcf and vcfs within 1.3
+to 1.7 mV of VCF_LO, and the channel then locks at tt, ff_cold and ff_hot. At ss_cold and ss_hot
+it does not lock within 20 ms of release, after a supply ramp or from the tune bench's operating
+point: VCF_LO releases the loop at about half the reference there, and the pull-in is still under
+way when the window ends (design notes, section Channel from a supply ramp).
 
 ## Layout
 
@@ -136,7 +147,7 @@ eight fixed mismatch seeds, which is the largest line of the f0 error under mism
 
 | pin | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V, ramped up from 0 V in 100 us to 2 ms (the powerup bench's two ramps) |
 | inp, inn | input | audio input, common mode at vcm, source 1 kOhm a side |
 | outp, outn | output | slave band-pass output, load 2 pF a side |
 | refp, refn | input | reference tone, 30 mV peak differential (20 to 40 mV), common mode at vcm, source 10 kOhm a side |
@@ -144,7 +155,7 @@ eight fixed mismatch seeds, which is the largest line of the f0 error under mism
 | vcg | output | MRC gate reference, from its own buffer (0.9 to 2.4 kOhm at 2 kHz over the corners, bias bench, schematic) |
 | vcm | output | signal common mode, 0.40 V |
 | band1, band0 | input | coarse range, CMOS levels |
-| rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after power-up |
+| rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after the supply ramp ends |
 | vcf | output | tuning voltage, for observation only |
 
 ## Bands
