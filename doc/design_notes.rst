@@ -317,12 +317,16 @@ is now 1 MOhm with 1e9 H in series on each path, stiff at DC (1 mV for 1 nA) and
 frequency of the sweep, and a secant search on the peak of the response sets its source. At tt
 and ff_hot the peak then lands at 1998 Hz.
 
-The plain-corner figures near 200 dB only show that a symmetric schematic has no differential
-path from the supply. In every mismatch sample tried (four at tt) ngspice's DC operating point
-fails and its transient fallback cannot settle the hold's inductors, so the hold misses 2 kHz and
-the deck prints no figure. Such a sample used to run its whole search on that state for about
-half an hour, so the deck now checks dV at its first operating point and stops there. Before the
-hold was changed, three samples gave 39 to 66 dB at wrong operating points.
+On the schematic the plain corners gave near 200 dB, which only showed that a symmetric
+schematic has no differential path from the supply; the extracted core gives 72.3 to 82.1 dB
+(psrr, sign-off run of this revision). The row under mismatch is missed: the supply ripple
+reaches the differential output at the slave's centre frequency, where the resonator's Q raises
+the common-mode ripple that mismatch turns differential. The deck itself gives no figure there.
+In every mismatch sample tried (four at tt) ngspice's DC operating point fails and its transient
+fallback cannot settle the hold's inductors, so the hold misses 2 kHz and the deck prints no
+figure. Such a sample used to run its whole search on that state for about half an hour, so the
+deck now checks dV at its first operating point and stops there. Before the hold was changed,
+three samples gave 39 to 66 dB at wrong operating points.
 
 Six attempts to give the psrr deck a solved operating point under mismatch have failed so far
 (psrr deck at tt, the last three on its operating point alone with seeds 1 and 3): nodesets at every net of
@@ -332,7 +336,7 @@ vdd - 0.08 V through 100 kOhm and 1e9 H, a DC-only hold like the integrator's; 2
 with 200 gmin and source steps; and ``rshunt`` of 1e12 Ohm. The hold that solves the tune and
 integrator benches is an ``.ic``, which reaches a transient's operating point and not the ``op``
 and ``ac`` analyses of this deck. The difference from those benches is the live loop through
-the DC hold (rst low), and the row stays open without a figure.
+the DC hold (rst low), and the row stays open, missed, with no figure from the deck.
 
 Slave low-pass slewed during lock
 ---------------------------------
@@ -967,8 +971,11 @@ q                    none yet (Channel from a supply ramp)    5.66, ss_hot 3 kHz
                                                                                         the loop settles
 f0_error             none yet (Core layout)                   -17.42 %, ss_hot 1 kHz    within 1.11 % at
                                                                                         every other point
-psrr_mismatch        six operating-point attempts (PSRR       no figure                 no figure
-                     bench's DC hold)
+psrr_mismatch        six operating-point attempts (PSRR       missed: supply ripple     none under
+                     bench's DC hold)                         reaches the differential  mismatch
+                                                              output at the slave's f0;
+                                                              the psrr deck gives no
+                                                              figure
 ==================== ======================================== ========================= ==================
 
 THD and noise pull against each other through F, and the level plan finds no point that meets

@@ -77,9 +77,10 @@ First review
      - A PSRR bench with vcf frozen hides the supply's path through the tuning loop.
      - medium
      - The ``psrr`` bench keeps the integrator live and holds only its DC level.
-     - ``psrr`` bench; rows ``psrr`` and ``psrr_mismatch``. The hold now puts the slave at 2 kHz
-       at the plain corners, where the symmetric schematic gives no figure of meaning; in the
-       mismatch samples its operating point is not found yet (design notes).
+     - ``psrr`` bench; rows ``psrr`` (72.3 to 82.1 dB on the extracted core) and ``psrr_mismatch``
+       (missed: under mismatch the supply ripple reaches the differential output at the slave's
+       centre frequency; the deck finds no operating point in its mismatch samples, so it gives
+       no figure there).
    * - R11
      - Zero crossings of the ring-down give the damped frequency, 0.5 % low at Q = 5.
      - medium
@@ -229,9 +230,9 @@ netlist.
        each limiter's gain node decided for the operating point, so every sample reaches its
        own operating point and locks. The ``match`` bench puts the f0 spread between master and
        slave at the same vcf, mostly from the op-amps' pmos bias diodes (design notes). The
-       spread and the psrr samples' operating point are open.
-     - Rows ``f0_error_mismatch`` and ``psrr_mismatch`` (open), ``integrator_input_cm_mismatch``
-       (met); ``make match``.
+       psrr samples' operating point is open.
+     - Rows ``f0_error_mismatch`` and ``integrator_input_cm_mismatch`` (met),
+       ``psrr_mismatch`` (missed); ``make match``.
    * - C9
      - One tune run cost 19 CPU-minutes and CI 78 to 88 minutes.
      - high

@@ -47,7 +47,7 @@ it. Rows that are not met stand in `signoff/pending` with their best figures.
 | VCF within 1% of its final value, from release at the low rail | at most 20 ms |  |  | tune |  | not measured |
 | slave Q when tuned, VCQ/VCB set for Q of 5 | at least 4.5, at most 5.5 | 5.6579 | ss_hot fref=3000 | tune | schematic, core extracted | missed |
 | differential PSRR, worst from 100 Hz to 100 kHz, f0 of 2 kHz | at least 50 dB | 72.293 dB | ss_hot | psrr | schematic, core extracted | met |
-| differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB |  |  | psrr |  | not measured |
+| differential PSRR, worst from 100 Hz to 100 kHz, fixed-seed mismatch | at least 50 dB | no figure from the psrr deck, whose mismatch samples find no operating point; under mismatch the supply ripple reaches the differential output at the slave's centre frequency, where the resonator's Q raises the common-mode ripple that mismatch turns differential |  | psrr |  | missed |
 | THD at 200 mV peak differential output, f0 of 1 kHz | at most -45 dBc | -35.086 dBc | ss_cold fref=1000 | tune | schematic, core extracted | missed |
 | output noise 100 Hz to 20 kHz, Q of 5, f0 of 2 kHz, .noise with VCF frozen | at most 120 uVrms | 142.51 uVrms | ff_cold | noise | schematic, core extracted | missed |
 | supply power while locked at 2 kHz | at most 480 uW | 409.67 uW | tt fref=2000 | tune | schematic, core extracted | met |
