@@ -690,10 +690,12 @@ crossings. Nor was ``integrator_input_cm_mismatch``, whose samples are taken at 
 deck was checked for the corner's model sections, temperature and supply.
 
 Every figure below is from ngspice at commit 6633051, with the core's extracted netlist in every
-bench that holds the core and every other block's schematic, from one ``make crossings`` run that
-took about 100 minutes on two ngspice processes beside a whole sign-off run. The figures have the
-unit of the limit. The run before the core was drawn (commit 273ba74, schematic, 44 minutes) gave
-the same misses, with noise at 135.9 and 138.7 uVrms.
+bench that holds the core and every other block's schematic, from one ``make crossings`` run
+that took about 100 minutes on two ngspice processes beside a whole sign-off run. The integrator
+and pd rows come from those two benches rerun at each crossing on the integrator with the reset
+switches (``signoff sim benches/crossings.toml integrator pd``, this revision, schematic). The
+figures have the unit of the limit. The run before the core was drawn (commit 273ba74,
+schematic, 44 minutes) gave the same misses, with noise at 135.9 and 138.7 uVrms.
 
 ======================== ============================ ============ =========== ========== ========= ================================
 row                      limit                        ss_cold_vmax ff_hot_vmin ff_rc_high ss_rc_low status
@@ -708,13 +710,13 @@ q_frozen                 at least 4.5, at most 5.5    4.9726       4.924       4
 q_vcb_low                at least 4.5, at most 5.5    4.9746       4.9264      4.9343     4.9685    met
 q_vcb_high               at least 4.5, at most 5.5    4.9704       4.9213      4.9198     4.9661    met
 f0_match                 at least -3, at most 3 %     0.044699     0.056119    0.044696   0.056123  met
-pd_f0_offset             at least -0.5, at most 0.5 % -0.065082    -0.066639   -0.092113  -0.050431 met
-cm_recovery              at most 5 ms                 1.6246       1.1805      1.2239     1.5772    met
+pd_f0_offset             at least -0.5, at most 0.5 % -0.057280    -0.076989   -0.10149   -0.048453 met
+cm_recovery              at most 5 ms                 1.6232       1.179       1.2232     1.5748    met
 startup                  at least -5, at most 5 %     0            0           0          7.409e-05 met
-integrator_no_tone_high  at least -25, at most 25 mV  10.879       -1.471      -1.884     10.518    met
-integrator_no_tone_low   at least -25, at most 25 mV  -13.889      0.86        0.135      -12.23    met
-integrator_input_cm_high at most 25 mV                5.8791       4.2772      4.2092     6.0721    met
-integrator_input_cm_low  at least -25 mV              -12.448      -10.692     -15.695    -7.7491   met
+integrator_no_tone_high  at least -25, at most 25 mV  10.88        -1.465      -1.877     10.519    met
+integrator_no_tone_low   at least -25, at most 25 mV  -13.888      0.867       0.144      -12.229   met
+integrator_input_cm_high at most 25 mV                5.8778       4.2909      4.2238     6.4569    met
+integrator_input_cm_low  at least -25 mV              -12.45       -10.693     -15.697    -7.7505   met
 noise                    at most 120 uVrms            112.81       131.23      115.6      133.34    missed at ff_hot_vmin, ss_rc_low
 psrr                     at least 50 dB               75.394       79.901      73.157     82.197    met
 stability_dm             at least 45 deg              48.96        58.14       63.71      47.54     met

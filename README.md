@@ -104,7 +104,7 @@ channel is still its schematic.
 | MIM | 1088 units of 30 x 30 um, 0.98 mm2, and 136 dummy units | `layout/core.tcl` |
 | one extraction (Magic, capacitance) | 117 s | pex item of that `signoff run` |
 | DRC, Magic and KLayout | 782 s | drc item of that `signoff run` |
-| one tune run on the extracted core | 6.0 CPU-minutes | `make cpu-time`, run beside other simulations |
+| one tune run on the extracted core | 7.4 CPU-minutes | `make cpu-time`, run beside four other simulations |
 
 ## Running it
 
@@ -124,14 +124,15 @@ SystemVerilog model and the datasheet are not built yet (`signoff/pending`). Mag
 KLayout come with the machine and draw, check and extract the core.
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. With the extracted core a whole `.ci/run` takes longer than
-before: the run of commit 6633051 spent 77 minutes on 8 cores up to the end of the channel's
-configuration, with two crossing runs beside it, and the core's configuration took 13 minutes
-for DRC and about 4 for LVS and extraction when run alone. `make cpu-time` runs one tune run of
-29 ms at tt and 2 kHz on one ngspice thread and prints ngspice's own accounting: 6.0 CPU-minutes
-(42,000 Newton iterations over 7,406 points) with the extracted core, against 2.7 CPU-minutes
-(40,700 iterations over 7,298 points) on the schematic before the core was drawn, and 19
-CPU-minutes for the first circuit. The extracted core holds every MRC and MIM unit as its own
+configuration in `signoff/`, and prints `signoff/pending`. The channel's configuration of this
+revision took 80 minutes on 8 cores, its ten powerup runs included, with short design runs beside it for part of that time; the core's
+configuration took 13 minutes for DRC and about 4 for LVS and extraction when run alone (commit
+6633051). `make cpu-time` runs one tune run of 29 ms at tt and 2 kHz on one ngspice thread and
+prints ngspice's own accounting: 7.4 CPU-minutes (44,100 Newton iterations over 7,529 points) with
+the extracted core, run beside four other simulations, against 2.7 CPU-minutes (40,700 iterations
+over 7,298 points) on the schematic before the core was drawn, and 19 CPU-minutes for the first
+circuit. A powerup run with a 100 us ramp took 8.5 CPU-minutes (59,700 iterations over 8,287
+points) inside the sign-off run. The extracted core holds every MRC and MIM unit as its own
 device, where the schematic gives each group one kit instance. `make levels` records the level plan's
 benches at every corner, and `make results` writes the results table from the last sign-off run.
 `make crossings` runs each block's shortest bench once at the four crossings of the supply,
