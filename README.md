@@ -156,7 +156,7 @@ eight fixed mismatch seeds, which is the largest line of the f0 error under mism
 | vcg | output | MRC gate reference, from its own buffer (0.9 to 2.4 kOhm at 2 kHz over the corners, bias bench, schematic) |
 | vcm | output | signal common mode, 0.40 V |
 | band1, band0 | input | coarse range, CMOS levels |
-| rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after the supply ramp ends |
+| rst | input | high holds vcf at VCF_LO and ties vcfs to vcf; held at least 1 ms after the supply ramp ends. Released after a ramp, the channel locks at tt, ff_cold and ff_hot, and does not lock within 20 ms at ss_cold and ss_hot |
 | vcf | output | tuning voltage, for observation only |
 
 ## Bands
