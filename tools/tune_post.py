@@ -95,12 +95,12 @@ def dropout_figures(parameters, waves, relock_at):
 def release_figures(parameters, waves):
     """vcf and vcfs against VCF_LO as rst falls, and the least dV of either from the supply's end of ramp."""
     t, trel = waves["time"], parameters["trel"]
-    _, dvs = measure.resample(t, waves["dvs"], parameters.get("tramp", 0.0), trel, 2000)
-    _, dvm = measure.resample(t, waves["dvm"], parameters.get("tramp", 0.0), trel, 2000)
+    start = parameters.get("tramp", 0.0)
+    least = min(measure.resample(t, waves[name], start, trel, 2000)[1].min() for name in ("dvs", "dvm"))
     return {
         "release_mv": float(np.interp(trel, t, waves["lom"])) * 1e3,
         "release_slave_mv": float(np.interp(trel, t, waves["los"])) * 1e3,
-        "reset_dv_least_mv": float(min(dvs.min(), dvm.min())) * 1e3,
+        "reset_dv_least_mv": float(least) * 1e3,
     }
 
 
