@@ -124,25 +124,25 @@ SystemVerilog model and the datasheet are not built yet (`signoff/pending`). Mag
 KLayout come with the machine and draw, check and extract the core.
 
 `make test` runs the unit tests of the project's own measurements, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. The channel's configuration of this
-revision took 80 minutes on 8 cores, its ten powerup runs included, with short design runs beside it for part of that time; the core's
-configuration took 13 minutes for DRC and about 4 for LVS and extraction when run alone (commit
-6633051). `make cpu-time` runs one tune run of 29 ms at tt and 2 kHz on one ngspice thread and
-prints ngspice's own accounting: 7.4 CPU-minutes (44,100 Newton iterations over 7,529 points) with
-the extracted core, run beside four other simulations, against 2.7 CPU-minutes (40,700 iterations
+configuration in `signoff/`, and prints `signoff/pending`. The whole `.ci/run` on a clean clone
+of commit f7dd459 took 92 minutes on 8 cores: about 70 for the channel's configuration, its ten
+powerup runs included, and about 20 for the core's (DRC 774 s, LVS 123 s, extraction 123 s).
+`make cpu-time` runs one tune run of 29 ms at tt and 2 kHz on one ngspice thread and prints
+ngspice's own accounting: 7.4 CPU-minutes (44,100 Newton iterations over 7,529 points) with the
+extracted core, run beside four other simulations, against 2.7 CPU-minutes (40,700 iterations
 over 7,298 points) on the schematic before the core was drawn, and 19 CPU-minutes for the first
 circuit. A powerup run with a 100 us ramp took 8.5 CPU-minutes (59,700 iterations over 8,287
-points) inside the sign-off run. The extracted core holds every MRC and MIM unit as its own
-device, where the schematic gives each group one kit instance. `make levels` records the level plan's
-benches at every corner, and `make results` writes the results table from the last sign-off run.
-`make crossings` runs each block's shortest bench once at the four crossings of the supply,
-temperature and passive ranges, outside CI, and `make crossings-table` prints their table
-(Design notes, section Crossings).
-`make dropout` cuts the reference for 10 ms after the first lock at ss_hot, 3 kHz and 20 mV and
-prints the relock time (`SAMPLES=5` adds five mismatch samples, about 40 minutes two runs at a
-time); its last run is recorded in the design notes.
-`make match` measures the master's f0 against the slave's at one frozen vcf, plain and with
-eight fixed mismatch seeds, which is the largest line of the f0 error under mismatch.
+points) inside the channel's sign-off run of this revision. The extracted core holds every MRC
+and MIM unit as its own device, where the schematic gives each group one kit instance. `make
+levels` records the level plan's benches at every corner, and `make results` writes the results
+table from the last sign-off run. `make crossings` runs each block's shortest bench once at the
+four crossings of the supply, temperature and passive ranges, outside CI, and `make
+crossings-table` prints their table (Design notes, section Crossings). `make dropout` cuts the
+reference for 10 ms after the first lock at ss_hot, 3 kHz and 20 mV and prints the relock time
+(`SAMPLES=5` adds five mismatch samples, about 40 minutes two runs at a time); its last run is
+recorded in the design notes. `make match` measures the master's f0 against the slave's at one
+frozen vcf, plain and with eight fixed mismatch seeds, which is the largest line of the f0 error
+under mismatch.
 
 ## Pins
 
